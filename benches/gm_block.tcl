@@ -25,14 +25,18 @@ proc gm_block::circuit {itune size input hold} {
         "vsupply vdd vcell dc 0" \
         "xcell vcell 0 inp inn outp outn cmc vbp vbpc vbpd vbnc gm_core n=$size" \
         "xcmfb vdd 0 outp outn vcm cmc vbp vbpc cmfb_dda" \
-        "xcapp outp 0 cap_cmim w=81.0u l=81.0u" \
-        "xcapn outn 0 cap_cmim w=81.0u l=81.0u" \
+        "xcapp1 outp 0 cap_cmim w=57.26u l=57.26u" \
+        "xcapp2 outp 0 cap_cmim w=57.26u l=57.26u" \
+        "xcapn1 outn 0 cap_cmim w=57.26u l=57.26u" \
+        "xcapn2 outn 0 cap_cmim w=57.26u l=57.26u" \
         "xwirep outp 0 cparasitic c=30f" \
         "xwiren outn 0 cparasitic c=30f" \
         "xnext vdd 0 outn outp nextp nextn cmnext vbp vbpc vbpd vbnc gm_core n=6" \
         "xcmfbnext vdd 0 nextp nextn vcm cmnext vbp vbpc cmfb_dda" \
-        "xcapnextp nextp 0 cap_cmim w=81.0u l=81.0u" \
-        "xcapnextn nextn 0 cap_cmim w=81.0u l=81.0u"]
+        "xcapnextp1 nextp 0 cap_cmim w=57.26u l=57.26u" \
+        "xcapnextp2 nextp 0 cap_cmim w=57.26u l=57.26u" \
+        "xcapnextn1 nextn 0 cap_cmim w=57.26u l=57.26u" \
+        "xcapnextn2 nextn 0 cap_cmim w=57.26u l=57.26u"]
     if {[llength $hold]} {
         lassign $hold level ac
         lappend lines "vholdp outp 0 dc [lindex $level 0] [lindex $ac 0]"

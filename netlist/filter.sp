@@ -16,18 +16,29 @@ xterm3 vdd vss a3n a3p a3p a3n cma3_i vbp vbpc vbpd vbnc gm_core n=1
 
 * node capacitors
 * every a and b node carries 10 pF in all, so each mim is 10 pF less coupling and device load
-xca1p a1p vss cap_cmim w=75.7u l=75.7u
-xca1n a1n vss cap_cmim w=75.7u l=75.7u
+* a mim over 5625 um2 breaks mim.g, so the end and b nodes take two squares of the same capacitance
+xca1p1 a1p vss cap_cmim w=53.51u l=53.51u
+xca1p2 a1p vss cap_cmim w=53.51u l=53.51u
+xca1n1 a1n vss cap_cmim w=53.51u l=53.51u
+xca1n2 a1n vss cap_cmim w=53.51u l=53.51u
 xca2p a2p vss cap_cmim w=70.0u l=70.0u
 xca2n a2n vss cap_cmim w=70.0u l=70.0u
-xca3p a3p vss cap_cmim w=75.7u l=75.7u
-xca3n a3n vss cap_cmim w=75.7u l=75.7u
-xcb1p b1p vss cap_cmim w=81.0u l=81.0u
-xcb1n b1n vss cap_cmim w=81.0u l=81.0u
-xcb2p b2p vss cap_cmim w=81.0u l=81.0u
-xcb2n b2n vss cap_cmim w=81.0u l=81.0u
-xcb3p b3p vss cap_cmim w=81.0u l=81.0u
-xcb3n b3n vss cap_cmim w=81.0u l=81.0u
+xca3p1 a3p vss cap_cmim w=53.51u l=53.51u
+xca3p2 a3p vss cap_cmim w=53.51u l=53.51u
+xca3n1 a3n vss cap_cmim w=53.51u l=53.51u
+xca3n2 a3n vss cap_cmim w=53.51u l=53.51u
+xcb1p1 b1p vss cap_cmim w=57.26u l=57.26u
+xcb1p2 b1p vss cap_cmim w=57.26u l=57.26u
+xcb1n1 b1n vss cap_cmim w=57.26u l=57.26u
+xcb1n2 b1n vss cap_cmim w=57.26u l=57.26u
+xcb2p1 b2p vss cap_cmim w=57.26u l=57.26u
+xcb2p2 b2p vss cap_cmim w=57.26u l=57.26u
+xcb2n1 b2n vss cap_cmim w=57.26u l=57.26u
+xcb2n2 b2n vss cap_cmim w=57.26u l=57.26u
+xcb3p1 b3p vss cap_cmim w=57.26u l=57.26u
+xcb3p2 b3p vss cap_cmim w=57.26u l=57.26u
+xcb3n1 b3n vss cap_cmim w=57.26u l=57.26u
+xcb3n2 b3n vss cap_cmim w=57.26u l=57.26u
 
 * coupling capacitors, k = 0.12
 xcc12p a1p a2p cap_cmim w=28.3u l=28.3u
