@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac hd3 function cmfb
 
-.PHONY: all table test tcltest signoff gm_block clean
+.PHONY: all table test tcltest signoff gm_block layout picture clean
 
 all: table
 
@@ -26,6 +26,14 @@ signoff:
 
 gm_block:
 	$(SIGNOFF) sim signoff/ashtune.toml gm_block --corner tt
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/gyrator_core.py build/gds/gyrator_core.gds
+
+# doc/gyrator_core.png is made by this target from the drawn core and committed
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/gyrator_core.gds doc/gyrator_core.png
 
 clean:
 	rm -rf build
