@@ -109,6 +109,8 @@ class Mos:
         rect("m1", x1, self.gate_y - 0.13, x2, self.gate_y + 0.13, self.gate_net)
 
 
+# taps sit 1.3 um inside their well, so that their own nBuLay stays within the
+# well's generated buried layer and leaves no sliver narrower than NBL.a
 def ntap(x1, x2, y1, y2):
     pcell("ntap1", x1, y1, w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
 
@@ -138,7 +140,8 @@ left_edge = CENTRE - RING
 right_edge = CENTRE + RING
 
 
-# tail row, gm1, gm2 and the dda tails interdigitated on one vbp line
+# tail row, gm1, gm2 and the dda tails interdigitated on one vbp line,
+# every cell's units centred on the row
 order = ["1", "2", "1", "2", "a1", "1", "2", "a2", "b2", "2", "1", "b1", "2", "1", "2", "1"]
 upper_drops = []
 for index, unit in enumerate(order):
@@ -218,7 +221,8 @@ def pmos_block(xc, pair_nets, out_nets, s_net):
     cascodes[0].gate_bar(cascodes[0].gates[0] - 0.13, cascodes[3].gates[-1] + 0.13)
     drop(xc, cascodes[0].gate_y, CHANNEL["vbpd"], "vbpd", low=1, high=3)
 
-    # dummies, every terminal on the well's node
+    # dummies, every terminal on the well's node; tied to vdd they would
+    # forward-bias their p+ against a well that sits near 2 V
     dummy_centres = [pairs[0].x1 - 2.03, pairs[3].x2 + 2.03]
     for xd in dummy_centres:
         pair_dummy = Mos("pmosHV", 1, 0.5, 2, xd - 1.03, Y_PAIR, (s_net, s_net, s_net))
@@ -233,7 +237,7 @@ def pmos_block(xc, pair_nets, out_nets, s_net):
     rect("m1", dummy_centres[0] - 1.0, pairs[0].source_y - 0.2, dummy_centres[1] + 1.0, Y_NTAP + 0.85, s_net)
     for xs in (xc - 5.0, xc + 5.0):
         bus_drop(xs, s_net, Y_NTAP + 0.5)
-    return pairs, cascodes
+    return cascodes
 
 
 # nmos loads of one transconductor, abba in columns under their cascodes
@@ -266,8 +270,8 @@ def dda_well(wc, s_net, sense_net, cmc_net, sense_left):
     sign = -1 if sense_left else 1
     sense = Mos("pmosHV", 1, 0.5, 2, wc + sign * 1.6 - 1.03, Y_PAIR, (sense_net, s_net, "vss"))
     reference = Mos("pmosHV", 1, 0.5, 2, wc - sign * 1.6 - 1.03, Y_PAIR, ("vcm", s_net, cmc_net))
-    for device, net in ((sense, sense_net), (reference, "vcm")):
-        xg = device.centre + sign * 1.48 if device is sense else device.centre - sign * 1.48
+    for device, net, outward in ((sense, sense_net, sign), (reference, "vcm", -sign)):
+        xg = device.centre + outward * 1.48
         device.gate_bar(min(xg, device.centre), max(xg, device.centre))
         via(xg, device.gate_y, 1, 2, net)
         drop(xg, device.gate_y, CHANNEL[net], net, low=2, high=3)
@@ -276,6 +280,7 @@ def dda_well(wc, s_net, sense_net, cmc_net, sense_left):
     ntap(wc - 2.35, wc + 2.35, Y_NTAP, Y_NTAP + 1.0)
     rect("m1", wc - 2.56, sense.source_y - 0.2, wc + 2.56, Y_NTAP + 0.85, s_net)
     bus_drop(wc, s_net, Y_NTAP + 0.5)
+    label(sense_net, sense.centre, sense.gate_y)
     return reference
 
 
@@ -293,8 +298,8 @@ def diode(xc, references, cmc_net):
 # gm1 on the left, gm2 on the right, both ddas between them
 gm1 = CENTRE - GM_OFFSET
 gm2 = CENTRE + GM_OFFSET
-pairs1, _ = pmos_block(gm1, ("ap", "an"), ("bn", "bp"), "s1")
-pairs2, cascodes2 = pmos_block(gm2, ("bn", "bp"), ("an", "ap"), "s2")
+cascodes1 = pmos_block(gm1, ("ap", "an"), ("bn", "bp"), "s1")
+pmos_block(gm2, ("bn", "bp"), ("an", "ap"), "s2")
 loads1, lcas1 = nmos_block(gm1, ("bn", "bp"), "cmb_i", "g1")
 loads2, _ = nmos_block(gm2, ("an", "ap"), "cma_i", "g2")
 
@@ -320,12 +325,8 @@ for x in (left_edge + 0.07, right_edge - 0.53):
 label("vss", CENTRE, 0.4)
 
 # ports
-label("ap", pairs1[0].gates[0], pairs1[0].gate_y)
-label("an", pairs1[1].gates[0], pairs1[1].gate_y)
-label("bn", pairs2[0].gates[0], pairs2[0].gate_y)
-label("bp", pairs2[1].gates[0], pairs2[1].gate_y)
 label("vcm", reference_a1.gates[0], reference_a1.gate_y)
-label("vbpd", cascodes2[0].gates[0], cascodes2[0].gate_y)
+label("vbpd", cascodes1[0].gates[0], cascodes1[0].gate_y)
 label("vbnc", lcas1[0].gates[0], lcas1[0].gate_y)
 label("cmb_i", loads1[0].gates[0], loads1[0].gate_y)
 label("cma_i", loads2[0].gates[0], loads2[0].gate_y)
