@@ -128,7 +128,8 @@ RING = 89.0
 
 Y_LOAD, Y_LCAS = 1.6, 5.4
 Y_PTAP_TOP = 8.6
-CHANNEL = {"vbnc": 9.8, "vcm": 10.6, "an": 11.4, "ap": 12.2, "bn": 13.0, "bp": 13.8, "vbpd": 14.6}
+CHANNEL = {"vbnc": 8.2, "vcm": 9.0, "vss_low": 9.8, "an": 10.6, "ap": 11.4, "vss_mid": 12.2,
+           "bn": 13.0, "bp": 13.8, "vss_high": 14.6, "vbpd": 15.4}
 Y_CASCODE, Y_PAIR, Y_NTAP = 16.6, 19.3, 21.4
 WELL_LOW, DDA_WELL_LOW, WELL_HIGH = 15.4, 18.0, 23.7
 BUS = {"s1": 28.4, "s2": 27.6, "sa1": 26.8, "sb1": 26.0, "sa2": 25.2, "sb2": 24.4}
@@ -310,8 +311,14 @@ reference_b2 = dda_well(CENTRE + 21, "sb2", "an", "cma_o", False)
 diode(CENTRE - 16, (reference_a1, reference_b1), "cmb_o")
 diode(CENTRE + 16, (reference_a2, reference_b2), "cma_o")
 
+# node channel, each p and n pair between two vss shields, so that both halves
+# see the same neighbours and the divider taps vcm and vbpd pick up no signal
 for net, y in CHANNEL.items():
-    hwire("m3", y, left_edge + 1.0, right_edge - 1.0, net)
+    hwire("m3", y, left_edge + 1.0, right_edge - 1.0, net.split("_")[0])
+for x in (left_edge + 1.5, right_edge - 1.5):
+    drop(x, CHANNEL["vss_high"], Y_PTAP_TOP + 0.3, "vss", low=3, high=1)
+    for net in ("vss_low", "vss_mid"):
+        via(x, CHANNEL[net], 2, 3, "vss")
 
 # ptap ring on vss, with the load sources on its lower side
 ptap(left_edge, right_edge, 0.0, 0.6)
