@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac hd3 function cmfb
 
-.PHONY: all table test tcltest signoff gm_block clean
+.PHONY: all table test tcltest signoff gm_block extract clean
 
 all: table
 
@@ -26,6 +26,12 @@ signoff:
 
 gm_block:
 	$(SIGNOFF) sim signoff/ashtune.toml gm_block --corner tt
+
+# magic's extraction of the core, then its fingers merged for the extracted = netlist
+# merged= empties that key for the first step, since signoff refuses a missing file there
+extract:
+	$(SIGNOFF) extract signoff/gyrator_core.toml gyrator_core -D merged=
+	tclsh layout/merge_fingers.tcl build/extracted/gyrator_core.spice build/extracted/gyrator_core_merged.spice
 
 clean:
 	rm -rf build
