@@ -120,6 +120,15 @@ test merge-2.3 {the same nets in two subcircuits are not merged across them} -bo
     list [llength $found] [lmap device $found {dict get [lindex $device 2] ng}]
 } -result {2 {4 4}}
 
+test merge-2.4 {dummies tied wholly to one net merge among themselves} -body {
+    # n4_dummy.spice: two dummy fingers on b added, their source areas 0 as
+    # Magic writes them for a dummy in the core
+    set found [devices [merge_case n4_dummy.spice]]
+    lassign [lindex $found 1] name nets params
+    list [llength $found] $name $nets [check $params {w 2e-6 ng 2 ad 0.53e-12 pd 4.06e-6}] \
+        [dict get $params as] [dict get $params ps]
+} -result {2 X4 {b b b b} {} 0 0}
+
 test merge-3.1 {a truncated device line fails and names its line} -body {
     merge_case n4_truncated.spice
 } -returnCodes error -result {n4_truncated.spice line 5: "ps=" is not a key=value parameter}
