@@ -33,7 +33,7 @@ proc merge_fingers::Format {value suffix} {
 }
 
 # physical lines joined with their continuations
-proc merge_fingers::Statements {text} {
+proc merge_fingers::Statements {text source} {
     set statements {}
     set number 0
     foreach line [split $text \n] {
@@ -41,7 +41,7 @@ proc merge_fingers::Statements {text} {
         set line [string trimright $line \r]
         if {[string index $line 0] eq "+"} {
             if {![llength $statements]} {
-                Fail "line $number" "continuation with nothing to continue: \"$line\""
+                Fail "$source line $number" "continuation with nothing to continue: \"$line\""
             }
             lassign [lindex $statements end] first joined raw
             lset statements end [list $first "$joined [string range $line 1 end]" "$raw\n$line"]
@@ -199,7 +199,7 @@ proc merge_fingers::Combine {members} {
 
 # merged netlist text, and the device counts before and after
 proc merge_fingers::merge {text {source input}} {
-    set statements [Statements $text]
+    set statements [Statements $text $source]
     set devices {}
     set groups {}
     set scope 0
