@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac hd3 function cmfb
 
-.PHONY: all table test tcltest signoff gm_block layout picture clean
+.PHONY: all table test tcltest signoff gm_block layout extract picture clean
 
 all: table
 
@@ -19,7 +19,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # only a last line of SIGNOFF PASS is a sign-off; SIGNOFF OPEN means every failure is pending
-signoff:
+signoff: extract
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
@@ -34,6 +34,12 @@ layout:
 # doc/gyrator_core.png is made by this target from the drawn core and committed
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/gyrator_core.gds doc/gyrator_core.png
+
+# magic's extraction of the core, then its fingers merged for the extracted = netlist
+# merged= empties that key for the first step, since signoff refuses a missing file there
+extract: layout
+	$(SIGNOFF) extract signoff/gyrator_core.toml gyrator_core -D merged=
+	tclsh layout/merge_fingers.tcl build/extracted/gyrator_core.spice build/extracted/gyrator_core_merged.spice
 
 clean:
 	rm -rf build
