@@ -1,9 +1,16 @@
 source [file join [file dirname [info script]] testbench.tcl]
 
 # The core stands in for the filter in testbench's power-up and ac runs. Its
-# A nodes are named outp and outn, so testbench::ac measures them, and the
-# cells come from the configuration's netlist alone, so no level is included.
-set testbench::levels {}
+# A nodes are named outp and outn, so testbench::ac measures them. Only the
+# drawn core comes from the configuration's netlist; its drive, termination
+# and bias are the schematic blocks of the filter, included here as fixtures.
+# The schematic core already carries gm_core, which must not be defined twice.
+set testbench::levels [list [file join $testbench::root netlist bias_tree.sp]]
+set netlist [open $env(SIGNOFF_NETLIST)]
+if {![regexp -nocase -line {^\s*\.subckt\s+gm_core\s} [read $netlist]]} {
+    lappend testbench::levels [file join $testbench::root netlist gm_core.sp]
+}
+close $netlist
 
 # resonator 1 of the filter with the node capacitance of the whole filter
 proc testbench::dut {} {

@@ -52,7 +52,7 @@ xpcc12p a2p vss cparasitic c=25f
 xpcc12n a2n vss cparasitic c=25f
 xpcc23p a2p vss cparasitic c=25f
 xpcc23n a2n vss cparasitic c=25f
-* routing of each resonator node
+* routing from each core to its mims and the next cells; the wiring inside the core is extracted
 xpa1p a1p vss cparasitic c=40f
 xpa1n a1n vss cparasitic c=40f
 xpa2p a2p vss cparasitic c=40f

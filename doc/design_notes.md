@@ -44,3 +44,37 @@ The cmfb deck first let a failed operating point pass, because in ngspice-45 `.o
 The gm_block bench first held the cell's outputs at AC ground through a 1 F capacitor. Its HD3 transient stopped with "timestep too small" at 370 ns, because the capacitor's step conductance swamps the matrix. The outputs are now held by voltage sources at the levels of a free operating point, which also measure the output current.
 
 The first planted fault, Gm2 wired uncrossed, latches every gyrator, so the function bench cannot find a tuning current and stops without a figure, which signoff does not count as a catch. The planted fault is now the end terminations sized like the gyrator cells (n = 6), which leaves a bandpass that can be tuned but spreads it: selectivity falls to 29.8 dB against the specification's 35 dB (`signoff sim` of the function bench at tt on a patched copy, schematic).
+
+## Drawing the gyrator core
+
+`layout/gyrator_core.py` places the kit's pmosHV, nmosHV, ntap1 and ptap1 PCells and draws its own straight wires. The sixteen tail units (eight per transconductor, two per DDA) share one n-well on vdd and one vbp line in the order 1 2 1 2 a1 1 2 a2 b2 2 1 b1 2 1 2 1, so Gm1, Gm2 and each DDA are centred on the same point of the row. Each input pair is drawn ABBA above its ABBA drain cascodes in its own well on the cell's source node, with a two-finger dummy at each end whose terminals all sit on that node. The NMOS loads, their cascodes and the DDA diodes sit inside a ptap ring on vss. The four signal nodes run on Metal3 tracks across the core, each p/n pair between two vss shields. The script stops without writing a GDS when shapes of two nets touch on one metal layer.
+
+The first full DRC run reported 24 hits of M2.b (Metal2 space or notch under 0.21 µm). The Metal2 pads that joined the pair drains and the load drains to their Metal3 straps sat 0.1 µm off the devices' own Metal2 drain straps and were joined to them by a 0.3 µm wire, which left a notch on each side. The straps were moved so that the pads overlap the drain straps, and DRC then found no violation.
+
+The first track order put vcm beside an (14.7 fF) and vbpd beside bp (15.7 fF), found in the extraction. Both are taps of the bias divider and have no decoupling, and only one half of each node coupled into them, which converts signal into a common-mode and bias error. vss shield tracks were put between the pairs, tied to the ring at both ends. Every node now sees 0.24 fF to vcm and 1.1 to 1.2 fF to vbpd, the same for p and n.
+
+The extracted capacitance of the core's nodes (every capacitor on the net in `build/extracted/gyrator_core.spice`, from `make extract`) is within 0.5 fF between the halves:
+
+| Node | p (fF) | n (fF) | p − n (fF) |
+|---|---|---|---|
+| a | 46.99 | 47.45 | −0.46 |
+| b | 46.57 | 46.68 | −0.11 |
+
+About 15 fF of each total is the coupling between the two halves of the same node. The drawn core covers 9621 µm² (`gyrator_core.area_um2` of `signoff run signoff/gyrator_core.toml`), and pex reports 874.6 fF of wiring in all.
+
+## Signing off on merged fingers
+
+Magic writes one device per finger, 488 in the core against 38 in the schematic. `make extract` runs `signoff extract` and then `layout/merge_fingers.tcl`, which merges the parallel fingers back into 42 devices (the schematic's 38 and four groups of shorted dummies) and keeps every capacitor. The merged and the unmerged netlists give the same core resonance within 1.2e-5 at every corner (`signoff sim signoff/gyrator_core.toml core` at each corner, once with each netlist named as `extracted =`).
+
+| Run | Schematic | Merged extraction | Fingers split |
+|---|---|---|---|
+| `signoff sim signoff/gyrator_core.toml core --corner tt` | 4.2 s | 6.5 s | 33.5 s |
+| `signoff sim signoff/ashtune.toml ac --corner tt --samples 0` | 55 s | 64 s | not run |
+
+The ac runs were timed on a machine shared with other simulations, so the two figures are a few seconds uncertain.
+
+`signoff extract` refuses to run while the file named by `extracted =` is missing or empty, and a failed run also deletes the extraction it wrote before. A clean clone has neither file, so `make extract` empties that key for the extraction step alone (`-D merged=`) and then writes the merged file.
+
+Magic gives one dummy finger of each pair well a source area of 84.9 µm² and a perimeter of 413 µm, probably the well's tap ring. All terminals of that finger are on the well's node, so it changes no simulation, and the merge keeps it as written.
+
+The `core` bench first listed gm_core, cmfb_dda and bias_tree as its cells beside gyrator_core. In the analog configuration a row whose bench holds a cell without layout is only met on the schematic, so `core_f0_32u` could never be judged on the drawn core. The bench now lists gyrator_core alone and includes the schematics of its drive, termination and bias tree itself, as fixtures around the drawn core.
