@@ -8,25 +8,40 @@ xrefc vbp vbpc pref_s vdd sg13_hv_pmos w=40u l=0.5u ng=8
 xref pref_s vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 
 * pmos cascode gate
-* the diode sees one unit plus about 10 uA from xrbpc, so at low tuning current it runs
-* well above the tail's density and the tails keep 100 mV or more over vdss; at 32 uA the
-* fixed share is small and the drop stays close to that of the 10x diode
+* a 10x density diode alone gives the tails only a few n*UT in weak inversion, so xrbpc
+* adds about 10 uA that dominates at low tuning current and fades at 32 uA
 xmirc vbpc itune vss vss sg13_hv_nmos w=8u l=4u ng=2
 xbpc vbpc vbpc vdd vdd sg13_hv_pmos w=10u l=1.25u ng=2
 xrbpc vbpc vss vss rppd w=0.5u l=400u
 
 * nmos cascode gate
-* same scheme, one unit plus about 30 uA from xrbnc: loads 90 mV or more over vdss at 4 to
-* 32 uA, and their cascodes keep 100 mV or more at ss_hot and 32 uA
+* one unit plus about 30 uA from xrbnc, for the same reason
 xsrcn nbias_t vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 xsrcnc vbnc vbpc nbias_t vdd sg13_hv_pmos w=40u l=0.5u ng=8
 xbnc vbnc vbnc vss vss sg13_hv_nmos w=3u l=2u ng=1
 xrbnc vdd vbnc vss rppd w=0.5u l=140u
 
-* common mode and drain-cascode gate from vdd
-* vcm 0.32 vdd for the nodes, vbpd 0.195 vdd below it: pairs and drain cascodes keep
-* 50 mV over vdss from ff_cold at 4.8 uA to ss_hot at 28 uA
-xrtop vdd vcm vss rppd w=0.5u l=130.4u
-xrmid vcm vbpd vss rppd w=0.5u l=37.4u
-xrbot vbpd vss vss rppd w=0.5u l=24u
+* drain-cascode gate, a replica of pair and cascode
+* xdfollow and xddiode match the pair at half a unit, so dbuf copies vshift,
+* and vbpd sits one cascode vsg below it: the drain cascodes keep vshift - vcm
+* plus the density step of xdcas, and the pairs their vsg less that
+xdtail dtail vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
+xdtailc dsrc vbpc dtail vdd sg13_hv_pmos w=40u l=0.5u ng=8
+xdfollow vss vshift dsrc dsrc sg13_hv_pmos w=2u l=0.5u ng=2
+xddiode dbuf dbuf dsrc dsrc sg13_hv_pmos w=2u l=0.5u ng=2
+xdcas vbpd vbpd dbuf dbuf sg13_hv_pmos w=8u l=0.4u ng=4 $ a quarter of the cascodes' density
+
+* vbpd sink, half a unit
+* vbpd falls to 0.25 V at ss_cold and 32 uA, so the sink runs at a quarter
+* of the loads' density from its own reference
+xdntail dntail vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
+xdntailc dgate vbpc dntail vdd sg13_hv_pmos w=40u l=0.5u ng=8
+xdnref dgate dgate vss vss sg13_hv_nmos w=128u l=2u ng=32
+xdsink vbpd dgate vss vss sg13_hv_nmos w=64u l=2u ng=16
+
+* common mode and level shift from vdd
+* vcm 0.32 vdd for the nodes, vshift 0.347 vdd
+xrtop vdd vshift vss rppd w=0.5u l=125.2u
+xrmid vshift vcm vss rppd w=0.5u l=5.2u
+xrbot vcm vss vss rppd w=0.5u l=61.4u
 .ends bias_tree
