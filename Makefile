@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac hd3 function cmfb
 
-.PHONY: all table test tcltest signoff gm_block clean
+.PHONY: all table test tcltest signoff gm_block headroom crossings clean
 
 all: table
 
@@ -26,6 +26,31 @@ signoff:
 
 gm_block:
 	$(SIGNOFF) sim signoff/ashtune.toml gm_block --corner tt
+
+# saturation margin of every device group at the four corners, on the schematic,
+# because the bench finds its devices by their schematic names
+HEADROOM_CORNERS := tt ss_hot ss_cold ff_cold
+
+headroom:
+	@for corner in $(HEADROOM_CORNERS); do \
+		$(SIGNOFF) sim signoff/ashtune.toml headroom --corner $$corner --schematic \
+			--out build/signoff/headroom.$$corner || exit 1; \
+	done
+
+# shortest benches at the crossings of the specification's ranges, once outside CI
+CROSSING_CORNERS := ss_cold ff_hot_3v0 ss_cold_bcs ff_cold_wcs
+CROSSING_BENCHES := ac cmfb gm_block headroom
+
+# every run goes ahead when one fails, and the target fails at the end
+crossings:
+	@failed=""; \
+	for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --schematic \
+				--out build/signoff/crossings.$$bench.$$corner || failed="$$failed $$bench/$$corner"; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
