@@ -159,6 +159,17 @@ proc headroom::operate {tag itune devices} {
     return [margins [spice::values $text] $devices]
 }
 
+# small-signal resistance of the vcm pin, a 1 A ac current at 1 kHz into it
+proc headroom::resistance {tag itune} {
+    set body [testbench::sources $itune "dc {vdd}" "dc 0"]\n[testbench::dut]\n[testbench::powered $tag $itune]
+    append body "\nivcm 0 vcm dc 0 ac 1\n.control\nac lin 1 1k 1k\nlet rout = mag(v(vcm))\nprint rout\n.endc\n"
+    set values [spice::values [spice::run vcm_$tag $body $testbench::levels]]
+    if {![dict exists $values rout] || [dict get $values rout] <= 0.0} {
+        error "headroom: vcm_$tag printed no positive rout"
+    }
+    return [dict get $values rout]
+}
+
 proc headroom::main {} {
     set devices [inventory]
     set found [testbench::tuned {3e6 3.5e6 4e6}]
@@ -169,6 +180,9 @@ proc headroom::main {} {
         testbench::figure itune_${label}_ua [expr {$itune * 1e6}]
         dict set table $label [operate $label $itune $devices]
     }
+    set itune [lindex [dict get $found 3.5e6] 0]
+    testbench::figure vcm_rout_kohm [expr {[resistance vcm $itune] / 1e3}]
+
     dict for {label least} $table {
         dict for {group entry} $least {
             lassign $entry margin path
