@@ -33,9 +33,10 @@ xdcas vbpd vbpd dbuf dbuf sg13_hv_pmos w=8u l=0.4u ng=4 $ a quarter of the casco
 
 * vbpd sink, half a unit
 * vbpd falls to 0.25 V at ss_cold and 32 uA, so the sink runs at a quarter
-* of the loads' density from its own reference
-xdntail dntail vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
-xdntailc dgate vbpc dntail vdd sg13_hv_pmos w=40u l=0.5u ng=8
+* of the loads' density from its own reference. with a cascode on xdntail the
+* filter's operating point failed from a cold start at tt (gmin and source
+* stepping), and the sink's current needs no more precision than this
+xdntail dgate vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 xdnref dgate dgate vss vss sg13_hv_nmos w=128u l=2u ng=32
 xdsink vbpd dgate vss vss sg13_hv_nmos w=64u l=2u ng=16
 
