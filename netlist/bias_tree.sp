@@ -32,7 +32,7 @@ xddiode dbuf dbuf dsrc dsrc sg13_hv_pmos w=2u l=0.5u ng=2
 xdcas vbpd vbpd dbuf dbuf sg13_hv_pmos w=8u l=0.4u ng=4 $ a quarter of the cascodes' density
 
 * vbpd sink, half a unit
-* vbpd falls to 0.25 V at ss_cold and 32 uA, so the sink runs at a quarter
+* vbpd falls to 0.15 V at ss_cold and 32 uA, so the sink runs at a sixteenth
 * of the loads' density from its own reference. with a cascode on xdntail the
 * filter's operating point failed from a cold start at tt (gmin and source
 * stepping), and the sink's current needs no more precision than this
