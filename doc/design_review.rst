@@ -82,5 +82,75 @@ A second reading of the plan and the specification, again without simulation, ra
    * - 11
      - Lag and loss cannot balance over corners and tuning. Without a drain cascode the pair's gds/gm is about 12 mrad at typical and follows the drain current, so it runs from about 7 to 25 mrad between ff_cold at 3.0 MHz and ss_hot at 4.0 MHz, while the lag from Cgd stays near 3 mrad. The gain at centre would then move by about 3.6 dB of the 4 dB window before mismatch.
      - serious
-     - PMOS cascodes at the pair's drains, biased from a tap of the vcm divider (vbpd), take the loss out of the balance. They are of minimum length so that the pole at the pair's drains adds little lag. On the schematic the ``gm_block`` bench reads a net error between −2.1 and +1.5 mrad over the four corners at both tuning points.
+     - PMOS cascodes at the pair's drains (gate vbpd) take the loss out of the balance. vbpd first came from a tap of the vcm divider and now from a replica of the pair (finding 12). They are of minimum length so that the pole at the pair's drains adds little lag. On the schematic the ``gm_block`` bench reads a net error between −0.7 and +2.0 mrad over the four corners at both tuning points.
      - ``gm_block`` (net phase error at 3.0 and 4.0 MHz). ``gain_3m0`` and ``gain_4m0`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, with its operating point taken after a 30 µs power-up transient of the schematic at the tuning currents that set 3.0 and 4.0 MHz and at 4 and 32 µA.
+
+.. list-table:: Findings of the review of the first cut
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Saturation margin at the operating points. The lower NMOS load device kept only 10 mV of Vds − vdss at ff_cold tuned to 3.0 MHz and 15 mV at tt tuned to 3.0 MHz, and fell 4 mV into triode at tt and 4 µA and 15 mV at ss_hot and 4 µA. The drain cascode kept 28 mV at ff_cold tuned to 3.0 MHz, and the lower tail device 43 mV at tt tuned to 3.0 MHz and 6 mV at ss_hot and 4 µA, the DDA tails alike. Density-ratio diodes give only a few n·UT of extra drain voltage in weak and moderate inversion, and a vbpd taken as a fixed share of vdd does not follow the pair's VGS. The rows held, but extraction or a worse mismatch draw could push a load into triode and move the gain at centre.
+     - serious
+     - Every change sits in ``bias_tree``. An rppd resistor adds a fixed current to each cascode-gate diode (vbpc and vbnc), which lifts the gate where the tuning current is low and fades at 32 µA. vbpd comes from a replica of the pair and its drain cascode, so it follows the pair's VGS, and vcm rose to 0.32·vdd. On the schematic every device keeps at least 107 mV at the tuning currents for 3.0, 3.5 and 4.0 MHz over the four corners, at least 92 mV at the crossings, and stays in saturation at 4 and 32 µA.
+     - ``headroom`` design bench (``make headroom``), its table in the design notes. ``gain_3m0``, ``gain_4m0`` at every corner and over 16 mismatch samples.
+   * - 13
+     - The vcm pin is a tap of an rppd divider of about 100 kΩ in all. A driving stage that takes its common mode from the pin without a buffer loads the tap and moves the common mode of the whole filter.
+     - minor
+     - The output resistance of the pin is stated in the pin table of the README, with the rule that a driving stage must buffer it.
+     - README pin table. The datasheet's pin table once it is written.
+
+Review of the layout and model plan
+-----------------------------------
+
+The Layout and Model sections of the plan were read against the netlists and benches as built and against the sign-off command's manual, without simulation. The device count of finding 15 was then measured on the kit: Magic extracted a 12-finger pmosHV as 12 devices, and a filter ac step ran about 12 times slower with every finger of the core split out.
+
+.. list-table:: Findings of the review of the layout and model plan
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The model counts each node capacitor twice. If go and C_out are taken from Y22 of a cell with its 10 pF node still attached, and the model filter adds the node capacitors again, every node carries about 20 pF and the model's centre is 29% low. Subtracting a typical MIM still leaves 4.2% low at ss_hot and 6.0% high at ff_cold, because the MIM follows the capacitor corner.
+     - serious
+     - The cell's parameters are taken from the cell alone, its outputs held by sources with nothing else on the node. C_in comes from Y11, and the DDA and follower gates are added once on the model node.
+     - Not built yet. ``model_fc_4u`` and ``model_fc_32u`` at every corner and a tcltest known-answer case of the parameter extraction will cover it.
+   * - 15
+     - CI time with the extracted core. Magic writes one device per finger, 488 in the core (472 fingers and 16 dummy fingers) against 38 in the schematic, so a filter bench would slow about 12 times and hd3 alone would take about an hour a corner.
+     - serious
+     - The core is signed off on the project's own extraction. ``layout/merge_fingers.tcl`` merges parallel fingers of Magic's netlist into one device with the summed width, the finger count as ng and the summed junction areas and perimeters, and keeps every capacitor. The merged netlist holds 42 devices (the schematic's 38 and four dummy groups).
+     - ``lvs`` and ``pex`` of the analog configuration on the merged netlist. The tcltest cases in ``tests/merge.test``. CI's wall time in the README.
+   * - 16
+     - The core row without the coupling capacitor. An end resonator alone has no coupling capacitor on its A node, so the node carries 8.8 pF instead of 10 pF and the core resonates about 6.6% high, for example 4.51 MHz at ss_hot and 32 µA where the filter reads 4.23 MHz.
+     - minor
+     - The ``core`` bench puts a grounded copy of the coupling capacitor on each A node.
+     - ``core_f0_32u`` at every corner.
+   * - 17
+     - A cubic fitted at one amplitude mispredicts large signals. The transistors' HD3 rises 3.1 dB from 100 to 200 mV at ff_cold and 5.9 dB at tt, where a cubic predicts 12 dB, so the model's 200 mV records and dynamic range would be up to 9 dB pessimistic. HD3 alone gives no sign for g3.
+     - minor
+     - g3 and g5 are taken from the runs at 100 and 200 mV, with the sign from the phase of the harmonic, and the model's HD3 at 200 mV is recorded beside the transistors'.
+     - Not built yet. The two-tone record and ``dynamic_range`` will cover it.
+   * - 18
+     - Dummies in a source-node well tied to vdd. The P+ of a dummy on vdd is forward biased against a well that sits near 2.0 V, and LVS drops shorted dummies, so it passes.
+     - minor
+     - Every dummy of the input pair and drain-cascode rows has gate, source and drain on its well's node.
+     - ``layout/gyrator_core.py`` was read for it in full. LVS cannot see it.
+   * - 19
+     - Node MIMs above the kit's largest single MIM. The 81 µm and 75.7 µm squares (6561 and 5730 µm²) break rule MIM.g (5625 µm²), so the filter could not be drawn as netlisted.
+     - minor
+     - Each is split in ``filter`` into two squares of 57.26 µm and 53.51 µm, sized so that the node keeps the same capacitance with the added perimeter.
+     - Every row of the filter, which held after the split.

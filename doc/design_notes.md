@@ -4,11 +4,11 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 ## Tail headroom at ss_hot and 32 µA
 
-With a tail unit of 20 µm/1 µm the tail needed 0.73 V at 125 °C and 32 µA, which left its cascode 0.18 V from a 3.0 V supply. The centre at 32 µA was 3.61 MHz against the specification's 4.0 MHz, and the gain at centre fell to −2.9 dB (scratch ac run at ss_hot). The tail unit was widened to 40 µm/1 µm, the cascode gate diode was made ten times the cascode's current density (10 µm/1.25 µm), and vcm was lowered from 0.30·vdd to 0.27·vdd. The tail then keeps 0.34 V and its cascode 0.64 V at ss_hot and 32 µA (scratch op).
+With a tail unit of 20 µm/1 µm the tail needed 0.73 V at 125 °C and 32 µA, which left its cascode 0.18 V from a 3.0 V supply. The centre at 32 µA was 3.61 MHz against the specification's 4.0 MHz, and the gain at centre fell to −2.9 dB (scratch ac run at ss_hot). The tail unit was widened to 40 µm/1 µm, the cascode gate diode was made ten times the cascode's current density (10 µm/1.25 µm), and vcm was lowered from 0.30·vdd to 0.27·vdd. The tail then keeps 0.34 V and its cascode 0.64 V at ss_hot and 32 µA (scratch op). The cascode gates and vcm were set again later for the saturation margin at every operating point (see below).
 
 ## Input pair in triode at high current
 
-With vbpd 0.45 V below vcm the input pair kept only 0.39 V of source-drain voltage at ss_hot and 32 µA, while its overdrive there is about 0.55 V. Its gm collapsed, and the centre at 32 µA reached only 3.51 MHz (scratch ac run). vbpd was moved to a lower tap of the vcm divider, 0.62 V below vcm at 3.0 V. The pair then keeps 0.52 V, the centre at ss_hot and 32 µA is 4.13 MHz, and the drain cascodes still keep 0.16 V at ff_cold and 4 µA, where they are in weak inversion (scratch runs).
+With vbpd 0.45 V below vcm the input pair kept only 0.39 V of source-drain voltage at ss_hot and 32 µA, while its overdrive there is about 0.55 V. Its gm collapsed, and the centre at 32 µA reached only 3.51 MHz (scratch ac run). vbpd was moved to a lower tap of the vcm divider, 0.62 V below vcm at 3.0 V. The pair then keeps 0.52 V, the centre at ss_hot and 32 µA is 4.13 MHz, and the drain cascodes still keep 0.16 V at ff_cold and 4 µA, where they are in weak inversion (scratch runs). vbpd now comes from a replica of the pair instead (see below).
 
 ## Tuning range off centre
 
@@ -24,18 +24,18 @@ A follower of 1 µm length with three tail units left only 21 MHz of bandwidth i
 
 ## gm_block at the four corners
 
-`signoff sim signoff/ashtune.toml gm_block --corner C` for each corner, schematic. The cell is n = 6 with its 10 pF node, its own DDA and the next n = 6 cell as load. The tuning currents are those at which gm equals 2π·f·10 pF, so at ss and ff they differ from the filter's own, which the ac bench finds. Phase is the lag of Y21 against its value at 10 kHz, gds the real part of the node's Y22 over gm, and net their difference.
+`signoff sim signoff/ashtune.toml gm_block --corner C --samples 0` for each corner, schematic, after the bias repair below. The cell is n = 6 with its 10 pF node, its own DDA and the next n = 6 cell as load. The tuning currents are those at which gm equals 2π·f·10 pF, so at ss and ff they differ from the filter's own, which the ac bench finds. Phase is the lag of Y21 against its value at 10 kHz, gds the real part of the node's Y22 over gm, and net their difference.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| itune for 3.0 / 4.0 MHz (µA) | 7.95 / 13.6 | 12.0 / 23.0 | 6.77 / 11.6 | 5.99 / 10.1 |
-| excess phase at 3.0 / 4.0 MHz (mrad) | 2.26 / 2.32 | 2.15 / 2.18 | 2.24 / 2.29 | 2.40 / 2.46 |
-| gds/gm at 3.0 / 4.0 MHz (mrad) | 1.01 / 1.25 | 1.95 / 4.24 | 0.75 / 0.86 | 1.00 / 1.05 |
-| net phase error at 3.0 / 4.0 MHz (mrad) | 1.25 / 1.07 | 0.20 / −2.06 | 1.48 / 1.43 | 1.41 / 1.42 |
-| HD3 of one cell, 100 mV at 3.0 MHz (dBc) | −45.6 | −52.0 | −42.9 | −41.0 |
+| itune for 3.0 / 4.0 MHz (µA) | 8.04 / 13.8 | 12.1 / 22.0 | 6.73 / 11.4 | 6.07 / 10.3 |
+| excess phase at 3.0 / 4.0 MHz (mrad) | 2.24 / 2.31 | 2.14 / 2.20 | 2.24 / 2.30 | 2.35 / 2.42 |
+| gds/gm at 3.0 / 4.0 MHz (mrad) | 0.47 / 0.78 | 1.32 / 2.86 | 0.33 / 0.47 | 0.32 / 0.46 |
+| net phase error at 3.0 / 4.0 MHz (mrad) | 1.77 / 1.53 | 0.83 / −0.66 | 1.92 / 1.83 | 2.03 / 1.96 |
+| HD3 of one cell, 100 mV at 3.0 MHz (dBc) | −45.7 | −52.0 | −42.8 | −41.2 |
 | gm and tail, n = 6 over n = 1 | 6.00, 6.00 | 6.00, 6.00 | 6.00, 6.00 | 6.00, 6.00 |
 
-The net error stays inside the ±3 mrad that the gain window allows at every corner. The largest loss is at ss_hot and 23 µA, where the node's conductance is 1.06 µS and flat from 10 kHz to 4 MHz, so it is the cell's own output conductance at high current and 125 °C. The single cell's HD3 at ff_cold is −41 dBc, while the filter's output reads −56.6 dBc there, because the harmonics made at A1 and A2 are filtered by the later resonators.
+The net error stays inside the ±3 mrad that the gain window allows at every corner. The bias repair raised the drain and load cascodes' margin, which cut gds/gm by about half and moved the net error toward lag, so the gain at centre rose by about 0.1 dB. The largest loss is still at ss_hot at the 4.0 MHz current, the cell's own output conductance at high current and 125 °C. The single cell's HD3 at ff_cold is −41 dBc, while the filter's output reads about −56 dBc there, because the harmonics made at A1 and A2 are filtered by the later resonators.
 
 ## Bench traps
 
@@ -78,3 +78,37 @@ The ac runs were timed on a machine shared with other simulations, so the two fi
 Magic gives one dummy finger of each pair well a source area of 84.9 µm² and a perimeter of 413 µm, probably the well's tap ring. All terminals of that finger are on the well's node, so it changes no simulation, and the merge keeps it as written.
 
 The `core` bench first listed gm_core, cmfb_dda and bias_tree as its cells beside gyrator_core. In the analog configuration a row whose bench holds a cell without layout is only met on the schematic, so `core_f0_32u` could never be judged on the drawn core. The bench now lists gyrator_core alone and includes the schematics of its drive, termination and bias tree itself, as fixtures around the drawn core.
+
+## Saturation margin at the operating points
+
+After a 30 µs power-up transient the first cut kept only a few millivolts of Vds − vdss in the lower NMOS load, the drain cascodes and the lower tail devices at low tuning current, and the NMOS load fell into triode at 4 µA. The cascode gates came from density-ratio diodes, which add only n·UT·ln k of drain voltage in weak inversion (about 36 mV for 4× at −40 °C) and several hundred millivolts in strong inversion, and vbpd was a fixed share of vdd that does not follow the pair's VGS. The steps below were tried in plain ngspice operating-point runs of one cell with its DDA, the bias tree and the follower, which are not kept.
+
+- Higher density ratios alone starved the load cascodes at ss_hot and 32 µA, where the same ratio adds far more voltage.
+- A self-biased cascode stack puts its own lower device about 50 mV into triode, and its voltage grew so fast with current that the tail cascodes went 162 mV into triode at ss_hot and 32 µA.
+- A recentred fixed share of vdd for vbpd met 50 mV at the four locked corners (56 mV least), but left the drain cascodes 37 mV in triode at 4 µA and 8 mV above vdss at 8 µA at ff_hot_3v0.
+- A vbpd sink mirrored from the itune diode went 100 mV into triode at ss_cold and 32 µA, where vbpd is about 0.15 V.
+- A cascode on the sink's own reference stopped the operating point of the cmfb deck from converging at tt (gmin and source stepping failed).
+
+In the fix every change sits in `bias_tree`. vbpc and vbnc still come from density-ratio diodes, and an rppd resistor adds a fixed current to each (about 10 µA for vbpc and 30 µA for vbnc), which lifts the cascode gate where the tuning current is low and matters little at 32 µA. vbpd comes from a replica of the pair and its drain cascode. A replica tail feeds a follower of the pair's density whose gate sits on a divider tap (vshift, 0.347·vdd), a matched diode copies vshift, and a diode-connected cascode at a quarter of the cascodes' density sets vbpd one cascode VSG below it. The sink on vbpd runs at a sixteenth of the loads' density from its own uncascoded reference. vcm rose from 0.27·vdd to 0.32·vdd (0.96 to 1.15 V).
+
+`make headroom` runs the `headroom` bench at the four corners on the schematic. The bench reads vds and vdss of the PSP device inside every kit transistor at the end of the transient, at the tuning currents that set 3.0, 3.5 and 4.0 MHz and at 4 and 32 µA. Each cell below gives the least margin in mV over the three tuning currents, with the centre and the device (path below `xdut.xfilter`) where it falls, then the margins at 4 µA and 32 µA.
+
+| Group | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bias tree | 142 (3.5, xbias.xref); 151 / 159 | 107 (4.0, xbias.xdsink); 132 / 75 | 114 (4.0, xbias.xdsink); 121 / 29 | 160 (4.0, xbias.xref); 170 / 165 |
+| gm tail | 144 (3.5, xres1.xgm1.xtail); 154 / 160 | 131 (3.0, xterm1.xtail); 135 / 157 | 116 (3.5, xres1.xgm1.xtail); 122 / 133 | 163 (4.0, xres1.xgm1.xtail); 173 / 168 |
+| gm tail cascode | 865 (4.0, xterm1.xtailc); 1070 / 583 | 351 (4.0, xres1.xgm1.xtailc); 845 / 246 | 628 (4.0, xterm1.xtailc); 819 / 363 | 1228 (4.0, xres1.xgm1.xtailc); 1316 / 900 |
+| input pair | 247 (4.0, xgin.xinp); 253 / 221 | 160 (4.0, xgin.xinp); 174 / 149 | 348 (4.0, xgin.xinp); 364 / 310 | 276 (4.0, xgin.xinp); 279 / 245 |
+| drain cascode | 184 (3.0, xgin.xcasp); 180 / 190 | 177 (3.0, xgin.xcasn); 162 / 189 | 228 (3.0, xgin.xcasn); 224 / 241 | 182 (3.0, xgin.xcasn); 182 / 180 |
+| load | 198 (4.0, xgin.xloadn); 285 / 131 | 123 (4.0, xterm1.xloadn); 271 / 107 | 149 (4.0, xgin.xloadn); 225 / 92 | 259 (4.0, xres1.xgm2.xloadn); 307 / 154 |
+| load cascode | 445 (4.0, xres1.xgm1.xlcasn); 473 / 366 | 204 (4.0, xres3.xgm2.xlcasn); 314 / 168 | 453 (4.0, xres2.xgm2.xlcasn); 485 / 374 | 589 (4.0, xres2.xgm2.xlcasn); 595 / 513 |
+| dda tail | 144 (3.5, xres1.xcmfb2.xtaila); 154 / 160 | 131 (3.0, xres1.xcmfb2.xtaila); 135 / 157 | 116 (3.5, xres1.xcmfb2.xtaila); 122 / 133 | 163 (4.0, xres1.xcmfb2.xtaila); 173 / 168 |
+| dda tail cascode | 881 (4.0, xres1.xcmfb2.xtailac); 1081 / 608 | 380 (4.0, xres1.xcmfb2.xtailac); 857 / 279 | 644 (4.0, xres1.xcmfb2.xtailac); 831 / 386 | 1241 (4.0, xres1.xcmfb2.xtailac); 1327 / 922 |
+| dda sense pair | 869 (4.0, xres1.xcmfb2.xrefp); 926 / 797 | 664 (4.0, xres1.xcmfb2.xrefp); 792 / 638 | 828 (4.0, xres1.xcmfb2.xrefp); 883 / 762 | 1008 (4.0, xres1.xcmfb2.xrefp); 1036 / 919 |
+| dda diode | 597 (3.0, xres2.xcmfb2.xdiode); 564 / 689 | 590 (3.0, xres3.xcmfb2.xdiode); 500 / 669 | 700 (3.0, xres3.xcmfb2.xdiode); 673 / 779 | 586 (3.0, xres2.xcmfb2.xdiode); 579 / 678 |
+| follower source | 1414 (4.0, xout.xbiasp); 1516 / 1297 | 1127 (4.0, xout.xbiasp); 1355 / 1086 | 1105 (4.0, xout.xbiasp); 1196 / 997 | 1683 (4.0, xout.xbiasp); 1730 / 1541 |
+| follower | 1581 (3.0, xout.xfollowp); 1551 / 1659 | 1427 (3.0, xout.xfollowp); 1346 / 1494 | 1639 (3.0, xout.xfollown); 1615 / 1705 | 1688 (3.0, xout.xfollowp); 1682 / 1766 |
+
+Every device keeps at least 107 mV at the tuning currents and stays in saturation at 4 and 32 µA, where the least margin is 29 mV (the vbpd sink at ss_cold and 32 µA). The tuning currents were 7.77, 10.29 and 13.24 µA at tt, 14.0, 19.2 and 25.7 µA at ss_hot, 7.71, 10.21 and 13.11 µA at ss_cold, and 4.86, 6.41 and 8.17 µA at ff_cold. PSP reports vds after its own exchange of source and drain, so a device that conducted backwards would read as saturated, and the bench does not check the orientation. The margins at the crossings are in `doc/crossings.md`.
+
+The bench finds its devices by their schematic names, so `make headroom` runs it with `--schematic`. With the extracted core in place the devices inside the core are renumbered and the bench stops with "no device group".
