@@ -45,6 +45,8 @@ The gm_block bench first held the cell's outputs at AC ground through a 1 F capa
 
 The first planted fault, Gm2 wired uncrossed, latches every gyrator, so the function bench cannot find a tuning current and stops without a figure, which signoff does not count as a catch. The planted fault is now the end terminations sized like the gyrator cells (n = 6), which leaves a bandpass that can be tuned but spreads it: selectivity falls to 29.8 dB against the specification's 35 dB (`signoff sim` of the function bench at tt on a patched copy, schematic).
 
+`signoff sim signoff/ashtune.toml ac --corner tt` also runs the 16 mismatch samples, in parallel on every core. Design runs beside other work take `--samples 0` and `-j 1`, with their own `--out` folder.
+
 ## Drawing the gyrator core
 
 `layout/gyrator_core.py` places the kit's pmosHV, nmosHV, ntap1 and ptap1 PCells and draws its own straight wires. The sixteen tail units (eight per transconductor, two per DDA) share one n-well on vdd and one vbp line in the order 1 2 1 2 a1 1 2 a2 b2 2 1 b1 2 1 2 1, so Gm1, Gm2 and each DDA are centred on the same point of the row. Each input pair is drawn ABBA above its ABBA drain cascodes in its own well on the cell's source node, with a two-finger dummy at each end whose terminals all sit on that node. The NMOS loads, their cascodes and the DDA diodes sit inside a ptap ring on vss. The four signal nodes run on Metal3 tracks across the core, each p/n pair between two vss shields. The script stops without writing a GDS when shapes of two nets touch on one metal layer.
