@@ -55,7 +55,7 @@ Over 16 mismatch samples at tt the gain at centre stays between +0.27 and +0.41 
 
 The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the same CI run: zero DRC errors, an LVS match of 38 devices and 15 ports, and the resonance of one core with the filter's node capacitance at 32 µA of 6.07, 4.33, 6.15 and 7.96 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). The core covers 9621 µm² (the stretch row `core_area`).
 
-The whole `.ci/run` took 17 min 12 s of wall time on 8 cores from a clean clone with an empty HOME.
+The whole `.ci/run` took 17 min 22 s of wall time on 8 cores from a clean clone with an empty HOME.
 
 What is not built yet is listed in `signoff/pending`: the Verilog-A model and its agreement rows, the model's planted fault, the dynamic range stretch row that the model computes, and the datasheet.
 
