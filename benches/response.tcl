@@ -1,0 +1,128 @@
+source [file join [file dirname [info script]] testbench.tcl]
+
+namespace eval response {
+    variable dir $::env(SIGNOFF_DIR)
+    variable corner $::env(SIGNOFF_CORNER)
+
+    # column label, key in the tuned dict
+    variable curves {
+        4u0 4e-6
+        32u0 32e-6
+        3m0 3e6
+        3m5 3.5e6
+        4m0 4e6
+    }
+}
+
+proc response::write {name lines} {
+    variable dir
+    set path [file join $dir $name]
+    set f [open $path.tmp w]
+    try {
+        puts $f [join $lines \n]
+    } finally {
+        close $f
+    }
+    file rename -force $path.tmp $path
+}
+
+# one value per curve on a # line, in column order
+proc response::listed {label values format} {
+    set words [list # $label]
+    foreach value $values {
+        lappend words [format $format $value]
+    }
+    return [join $words " "]
+}
+
+# noise spectrum that testbench::ac leaves for the last step of the 4.0 MHz search
+# the file is found by the tag that testbench::tune gives, so its integral over
+# the band is checked against the figure of that same run before it is used
+proc response::spectrum {result} {
+    variable dir
+    set files [glob -nocomplain -directory $dir noise_tune_4000k_*.txt]
+    if {[llength $files] == 0} {
+        error "response: no noise spectrum of the 4.0 MHz search in $dir"
+    }
+    set steps {}
+    foreach path $files {
+        if {![regexp {_([0-9]+)\.txt$} $path -> step]} {
+            error "response: unexpected spectrum file $path"
+        }
+        dict set steps $step $path
+    }
+    set last [lindex [lsort -integer [dict keys $steps]] end]
+    set table [meas::read_table [dict get $steps $last]]
+    set freqs [dict get $table frequency]
+    set density [dict get $table inoise_spectrum]
+    set total [meas::noise $freqs $density [dict get $result flo] [dict get $result fhi]]
+    if {abs($total / [dict get $result noise] - 1.0) > 1e-9} {
+        error "response: spectrum [dict get $steps $last] integrates to $total V,\
+            not to the [dict get $result noise] V of the tuned run"
+    }
+    return [list $freqs $density]
+}
+
+# spectra of an earlier run in the same folder must not be taken for this one
+file delete {*}[glob -nocomplain -directory $response::dir noise_tune_4000k_*.txt]
+
+set found [testbench::tuned {3e6 3.5e6 4e6} {4e6}]
+
+# gain curves, one column per current
+set header f_hz
+set currents {}
+set centres {}
+set columns {}
+foreach {label key} $response::curves {
+    lassign [dict get $found $key] itune result
+    lappend header g_$label
+    lappend currents [expr {$itune * 1e6}]
+    lappend centres [expr {[dict get $result fc] / 1e6}]
+    lappend columns [dict get $result gains]
+    if {$label eq "4u0"} {
+        set freqs [dict get $result freqs]
+    } elseif {[dict get $result freqs] ne $freqs} {
+        error "response: the sweep of $label is not on the frequency grid of 4u0"
+    }
+}
+set lines [list \
+    "# differential gain (dB) of ashtune, transistors, extracted gyrator core, $response::corner" \
+    [response::listed itune_ua $currents %.4f] \
+    [response::listed fc_mhz $centres %.5f] \
+    [join $header " "]]
+set row 0
+foreach frequency $freqs {
+    set words [list [format %.10g $frequency]]
+    foreach column $columns {
+        lappend words [format %.4f [lindex $column $row]]
+    }
+    lappend lines [join $words " "]
+    incr row
+}
+response::write response.txt $lines
+
+# noise density tuned to 4.0 MHz
+lassign [dict get $found 4e6] itune result
+lassign [response::spectrum $result] frequencies density
+set lines [list \
+    "# input-referred noise density (nV/sqrt(Hz)) of ashtune tuned to 4.0 MHz, with the bench's 1 kohm sources, transistors, extracted gyrator core, $response::corner" \
+    [response::listed itune_ua [list [expr {$itune * 1e6}]] %.4f] \
+    [response::listed fc_mhz [list [expr {[dict get $result fc] / 1e6}]] %.5f] \
+    [response::listed band_mhz [list [expr {[dict get $result flo] / 1e6}] [expr {[dict get $result fhi] / 1e6}]] %.5f] \
+    [response::listed noise_uvrms [list [expr {[dict get $result noise] * 1e6}]] %.2f] \
+    "f_hz n_4m0"]
+foreach frequency $frequencies value $density {
+    lappend lines [format "%.10g %.6g" $frequency [expr {$value * 1e9}]]
+}
+response::write noise.txt $lines
+
+# centres and currents
+foreach {label key} $response::curves current $currents centre $centres {
+    if {$label in {4u0 32u0}} {
+        testbench::figure fc_[string map {u0 u} $label]_mhz $centre
+    } else {
+        testbench::figure fc_${label}_mhz $centre
+        testbench::figure itune_${label}_ua $current
+    }
+}
+testbench::figure noise_4m0_uv [expr {[dict get $result noise] * 1e6}]
