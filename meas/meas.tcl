@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::meas {
-    namespace export read_table at band rejection solve tone hd3 noise \
+    namespace export read_table at band rejection solve phasor tone hd3 im3 noise \
         phase_margin settle least largest db window excursion
 
     # Accept an abscissa this far (relative) outside the data, because
@@ -357,15 +357,16 @@ proc ::meas::solve {xs ys target} {
         [tcl::mathfunc::min {*}$ys] to [tcl::mathfunc::max {*}$ys])"
 }
 
-proc ::meas::tone {samples dt f} {
-    set xs [Nums $samples "tone: samples" 4]
-    set dt [Num $dt "tone: dt"]
-    set f [Num $f "tone: f"]
+# complex amplitude of one tone, so that a sine of amplitude a gives {0 -a}
+proc ::meas::phasor {samples dt f} {
+    set xs [Nums $samples "phasor: samples" 4]
+    set dt [Num $dt "phasor: dt"]
+    set f [Num $f "phasor: f"]
     if {$dt <= 0.0} {
-        Fail INPUT "tone: dt must be positive, got $dt"
+        Fail INPUT "phasor: dt must be positive, got $dt"
     }
     if {$f <= 0.0} {
-        Fail INPUT "tone: f must be positive, got $f"
+        Fail INPUT "phasor: f must be positive, got $f"
     }
 
     # coherence check
@@ -373,11 +374,11 @@ proc ::meas::tone {samples dt f} {
     set cycles [expr {$f * $n * $dt}]
     set k [expr {round($cycles)}]
     if {$k < 1 || abs($cycles - $k) >= 1e-6 * $cycles} {
-        Fail INPUT "tone: record of $n samples at dt = $dt holds $cycles\
+        Fail INPUT "phasor: record of $n samples at dt = $dt holds $cycles\
             cycles of $f Hz, not a whole number (coherent sampling needed)"
     }
     if {2 * $k >= $n} {
-        Fail INPUT "tone: $f Hz is at or above half the sample rate\
+        Fail INPUT "phasor: $f Hz is at or above half the sample rate\
             ([expr {0.5 / $dt}] Hz)"
     }
 
@@ -393,7 +394,15 @@ proc ::meas::tone {samples dt f} {
         set im [expr {$im - $x * sin($ph)}]
         incr i
     }
-    return [expr {2.0 * hypot($re, $im) / $n}]
+    return [list [expr {2.0 * $re / $n}] [expr {2.0 * $im / $n}]]
+}
+
+proc ::meas::tone {samples dt f} {
+    if {[catch {phasor $samples $dt $f} result opts]} {
+        return -code error -errorcode [dict get $opts -errorcode] \
+            [string map {phasor: tone:} $result]
+    }
+    return [expr {hypot([lindex $result 0], [lindex $result 1])}]
 }
 
 proc ::meas::hd3 {samples dt f0} {
@@ -408,6 +417,25 @@ proc ::meas::hd3 {samples dt f0} {
             exactly 0, HD3 is not finite"
     }
     return [expr {20.0 * log10($a3 / $a1)}]
+}
+
+# worst third-order product of two tones against the weaker tone
+proc ::meas::im3 {samples dt f1 f2} {
+    set f1 [Num $f1 "im3: f1"]
+    set f2 [Num $f2 "im3: f2"]
+    if {$f1 == $f2} {
+        Fail INPUT "im3: the two tones are both at $f1 Hz"
+    }
+    set tone [expr {min([tone $samples $dt $f1], [tone $samples $dt $f2])}]
+    if {$tone == 0.0} {
+        Fail NOTFOUND "im3: no tone at $f1 or $f2 Hz"
+    }
+    set product [expr {max([tone $samples $dt [expr {abs(2.0 * $f1 - $f2)}]], \
+        [tone $samples $dt [expr {abs(2.0 * $f2 - $f1)}]])}]
+    if {$product == 0.0} {
+        Fail NOTFOUND "im3: both third-order products are exactly 0"
+    }
+    return [expr {20.0 * log10($product / $tone)}]
 }
 
 proc ::meas::noise {freqs density flo fhi} {

@@ -1,4 +1,5 @@
 package ifneeded ashtune 1.0 [list apply {{dir} {
     source [file join $dir meas.tcl]
     source [file join $dir spice.tcl]
+    source [file join $dir model.tcl]
 }} $dir]

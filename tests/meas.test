@@ -391,6 +391,38 @@ test tone-2.4 {a NaN sample} -body {
     meas::tone [lreplace $SIG 5 5 NaN] $DT $F0
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# im3
+
+# tones of 1.0 and 0.8 at f1 and f2, products of a at 2 f1 - f2 and b at 2 f2 - f1
+proc twotone {a b} {
+    set pi 3.14159265358979323846
+    set out {}
+    for {set i 0} {$i < 2000} {incr i} {
+        set x [expr {2.0 * $pi * $i / 2000.0}]
+        lappend out [expr {sin(69 * $x) + 0.8 * sin(71 * $x + 0.5) \
+            + $a * sin(67 * $x + 1.1) + $b * sin(73 * $x + 0.2)}]
+    }
+    return $out
+}
+set DT2 [expr {20e-6 / 2000}]
+
+test im3-1.1 {the larger product over the weaker tone, either product larger} -body {
+    concat [approx "lower product" [meas::im3 [twotone 0.008 0.002] $DT2 3.45e6 3.55e6] -40.0 1e-6 abs] \
+        [approx "upper product" [meas::im3 [twotone 0.002 0.008] $DT2 3.45e6 3.55e6] -40.0 1e-6 abs]
+} -result {}
+
+test im3-1.2 {the tones in either order} -body {
+    approx swapped [meas::im3 [twotone 0.008 0.002] $DT2 3.55e6 3.45e6] -40.0 1e-6 abs
+} -result {}
+
+test im3-2.1 {one tone twice} -body {
+    meas::im3 [twotone 0.008 0.002] $DT2 3.45e6 3.45e6
+} -returnCodes error -match glob -result {*both at*}
+
+test im3-2.2 {a garbled sample} -body {
+    meas::im3 [lreplace [twotone 0.008 0.002] 3 3 --] $DT2 3.45e6 3.55e6
+} -returnCodes error -match glob -result {*not a number*}
+
 # noise
 
 test noise-1.1 {constant density: density * sqrt(bandwidth)} -body {
