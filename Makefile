@@ -2,7 +2,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac hd3 function cmfb
 
-.PHONY: all table test tcltest signoff gm_block headroom crossings layout extract picture clean
+.PHONY: all table test tcltest signoff gm_block headroom crossings layout extract picture model \
+	sweep twotone responses blocking datasheet clean
 
 all: table
 
@@ -19,10 +20,19 @@ tcltest:
 	tclsh tests/all.tcl
 
 # only a last line of SIGNOFF PASS is a sign-off; SIGNOFF OPEN means every failure is pending
-signoff: extract
+signoff: extract model
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# verilog-a models for signoff's [spice] osdi
+MODELS := build/model/gm_cell.osdi build/model/buffer.osdi
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 gm_block:
 	$(SIGNOFF) sim signoff/ashtune.toml gm_block --corner tt
@@ -65,6 +75,65 @@ crossings:
 		done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+
+# long records at the four corners, two runs at a time, outside CI
+# a bench's table gets the command and date after its own comment lines
+RECORD_CORNERS := tt ss_hot ss_cold ff_cold
+JOBS ?= 2
+
+define record
+{ grep '^#' $(1) && echo '# command: make $(2)' && date -u '+# date: %Y-%m-%d %H:%M UTC' && grep -v '^#' $(1); } > $(3)
+endef
+
+define corners
+rm -rf $(RECORD_CORNERS:%=build/runs/$(1).%)
+mkdir -p build/runs doc/records
+printf '%s\n' $(RECORD_CORNERS) | xargs -P $(JOBS) -I{} \
+	$(SIGNOFF) sim signoff/ashtune.toml $(1) --corner {} --samples 0 -j 1 --out build/runs/$(1).{}
+endef
+
+sweep: extract model
+	$(call corners,sweep)
+	for corner in $(RECORD_CORNERS); do \
+		run=build/runs/sweep.$$corner/spec/sweep/$$corner; \
+		$(call record,$$run/sweep.txt,sweep,doc/records/sweep_$$corner.txt) || exit 1; \
+		$(call record,$$run/sweep_transistors.txt,sweep,doc/records/sweep_transistors_$$corner.txt) || exit 1; \
+	done
+
+twotone: extract model
+	$(call corners,twotone)
+	for corner in $(RECORD_CORNERS); do \
+		run=build/runs/twotone.$$corner/spec/twotone/$$corner; \
+		for table in twotone im3_model hd3_model hd3_transistors; do \
+			$(call record,$$run/$$table.txt,twotone,doc/records/$${table}_$$corner.txt) || exit 1; \
+		done; \
+	done
+
+# gain curves and noise density of the datasheet
+responses: extract
+	$(call corners,response)
+	tclsh benches/collect_response.tcl doc/records \
+		$(foreach corner,$(RECORD_CORNERS),$(corner)=build/runs/response.$(corner)/spec/response/$(corner))
+
+# desense of the 3.5 MHz carrier by one blocker at 0.5x and 2x centre, transistors at tt
+BLOCKING_TABLE := build/runs/blocking/spec/blocking/tt/blocking.txt
+
+blocking: extract
+	rm -f $(BLOCKING_TABLE)
+	$(SIGNOFF) sim signoff/ashtune.toml blocking --corner tt --samples 0 -j 1 --out build/runs/blocking
+	mkdir -p doc/records
+	{ echo "# Change of the gain of a 50 mV peak differential 3.5 MHz carrier under one blocker at 1.75 or 7.0 MHz (dB, negative when compressed), transistors, extracted gyrator core, tt."; \
+	  echo "# command: make blocking"; \
+	  date -u '+# date: %Y-%m-%d %H:%M UTC'; \
+	  cat $(BLOCKING_TABLE); } > doc/records/blocking.txt
+
+# plots from the records, and the characteristics table from the values of a sign-off run
+VALUES ?= build/signoff/ashtune/spec/values.csv
+
+datasheet:
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	gnuplot doc/plots.gp
+	tclsh doc/characteristics.tcl doc/datasheet.in signoff/ashtune.limits.toml $(VALUES) doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -35,37 +35,6 @@ proc response::listed {label values format} {
     return [join $words " "]
 }
 
-# noise spectrum that testbench::ac leaves for the last step of the 4.0 MHz search
-# the file is found by the tag that testbench::tune gives, so its integral over
-# the band is checked against the figure of that same run before it is used
-proc response::spectrum {result} {
-    variable dir
-    set files [glob -nocomplain -directory $dir noise_tune_4000k_*.txt]
-    if {[llength $files] == 0} {
-        error "response: no noise spectrum of the 4.0 MHz search in $dir"
-    }
-    set steps {}
-    foreach path $files {
-        if {![regexp {_([0-9]+)\.txt$} $path -> step]} {
-            error "response: unexpected spectrum file $path"
-        }
-        dict set steps $step $path
-    }
-    set last [lindex [lsort -integer [dict keys $steps]] end]
-    set table [meas::read_table [dict get $steps $last]]
-    set freqs [dict get $table frequency]
-    set density [dict get $table inoise_spectrum]
-    set total [meas::noise $freqs $density [dict get $result flo] [dict get $result fhi]]
-    if {abs($total / [dict get $result noise] - 1.0) > 1e-9} {
-        error "response: spectrum [dict get $steps $last] integrates to $total V,\
-            not to the [dict get $result noise] V of the tuned run"
-    }
-    return [list $freqs $density]
-}
-
-# spectra of an earlier run in the same folder must not be taken for this one
-file delete {*}[glob -nocomplain -directory $response::dir noise_tune_4000k_*.txt]
-
 set found [testbench::tuned {3e6 3.5e6 4e6} {4e6}]
 
 # gain curves, one column per current
@@ -103,7 +72,8 @@ response::write response.txt $lines
 
 # noise density tuned to 4.0 MHz
 lassign [dict get $found 4e6] itune result
-lassign [response::spectrum $result] frequencies density
+set frequencies [dict get $result noise_freqs]
+set density [dict get $result noise_density]
 set lines [list \
     "# input-referred noise density (nV/sqrt(Hz)) of ashtune tuned to 4.0 MHz, with the bench's 1 kohm sources, transistors, extracted gyrator core, $response::corner" \
     [response::listed itune_ua [list [expr {$itune * 1e6}]] %.4f] \

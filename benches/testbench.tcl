@@ -71,6 +71,8 @@ proc testbench::ac {tag itune {noise 0}} {
         set spectrum [meas::read_table [file join $::env(SIGNOFF_DIR) noise_$tag.txt]]
         dict set result noise [meas::noise [dict get $spectrum frequency] \
             [dict get $spectrum inoise_spectrum] [dict get $result flo] [dict get $result fhi]]
+        dict set result noise_freqs [dict get $spectrum frequency]
+        dict set result noise_density [dict get $spectrum inoise_spectrum]
     }
     return $result
 }
@@ -152,6 +154,37 @@ proc testbench::tail {values count} {
         error "record of [llength $values] samples is shorter than $count"
     }
     return [lrange $values end-[expr {$count - 1}] end]
+}
+
+# hd3 of a tone at the centre, 10 us to settle, then a coherent record of 20 cycles
+# returns the hd3, the output amplitude and the transient table
+proc testbench::hd3 {tag itune frequency amplitude {saves {v(outp) v(outn)}}} {
+    set samples 200
+    set cycles 20
+    set period [expr {1.0 / $frequency}]
+    set step [expr {$period / $samples}]
+    set stop [expr {(ceil(10e-6 / $period) + $cycles) * $period}]
+    set table [transient $tag $itune "sin(0 $amplitude $frequency)" $stop $step $saves]
+    set output [tail [differential $table] [expr {$samples * $cycles}]]
+    return [list [meas::hd3 $output $step $frequency] [meas::tone $output $step $frequency] $table]
+}
+
+# a table for a record, with its comment lines first
+proc testbench::table {name comments columns rows} {
+    set lines {}
+    foreach comment $comments {
+        lappend lines "# $comment"
+    }
+    lappend lines [join $columns " "]
+    foreach row $rows {
+        if {[llength $row] != [llength $columns]} {
+            error "testbench::table: row \"$row\" does not match the columns $columns"
+        }
+        lappend lines [join [lmap value $row {format %.6g $value}] " "]
+    }
+    set f [open [file join $::env(SIGNOFF_DIR) $name] w]
+    puts $f [join $lines \n]
+    close $f
 }
 
 proc testbench::figure {name value} {
