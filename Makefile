@@ -128,9 +128,13 @@ blocking: extract
 	  cat $(BLOCKING_TABLE); } > doc/records/blocking.txt
 
 # plots from the records, and the characteristics table from the values of a sign-off run
+# a missing record or values file stops the target, since gnuplot only warns
 VALUES ?= build/signoff/ashtune/spec/values.csv
+DATASHEET_RECORDS := $(addprefix doc/records/,response_tt.txt response_corners.txt noise_4m0.txt \
+	blocking.txt hd3_model_tt.txt hd3_transistors_tt.txt \
+	$(foreach corner,$(RECORD_CORNERS),sweep_$(corner).txt sweep_transistors_$(corner).txt im3_model_$(corner).txt))
 
-datasheet:
+datasheet: $(DATASHEET_RECORDS) $(VALUES)
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	gnuplot doc/plots.gp
 	tclsh doc/characteristics.tcl doc/datasheet.in signoff/ashtune.limits.toml $(VALUES) doc/datasheet.md

@@ -1,7 +1,6 @@
 source [file join [file dirname [info script]] testbench.tcl]
 
 namespace eval response {
-    variable dir $::env(SIGNOFF_DIR)
     variable corner $::env(SIGNOFF_CORNER)
 
     # column label, key in the tuned dict
@@ -14,25 +13,9 @@ namespace eval response {
     }
 }
 
-proc response::write {name lines} {
-    variable dir
-    set path [file join $dir $name]
-    set f [open $path.tmp w]
-    try {
-        puts $f [join $lines \n]
-    } finally {
-        close $f
-    }
-    file rename -force $path.tmp $path
-}
-
-# one value per curve on a # line, in column order
+# one value per curve, in column order
 proc response::listed {label values format} {
-    set words [list # $label]
-    foreach value $values {
-        lappend words [format $format $value]
-    }
-    return [join $words " "]
+    return [join [list $label {*}[lmap value $values {format $format $value}]] " "]
 }
 
 set found [testbench::tuned {3e6 3.5e6 4e6} {4e6}]
@@ -54,37 +37,28 @@ foreach {label key} $response::curves {
         error "response: the sweep of $label is not on the frequency grid of 4u0"
     }
 }
-set lines [list \
-    "# differential gain (dB) of ashtune, transistors, extracted gyrator core, $response::corner" \
-    [response::listed itune_ua $currents %.4f] \
-    [response::listed fc_mhz $centres %.5f] \
-    [join $header " "]]
+set rows {}
 set row 0
 foreach frequency $freqs {
-    set words [list [format %.10g $frequency]]
-    foreach column $columns {
-        lappend words [format %.4f [lindex $column $row]]
-    }
-    lappend lines [join $words " "]
+    lappend rows [list $frequency {*}[lmap column $columns {lindex $column $row}]]
     incr row
 }
-response::write response.txt $lines
+testbench::table response.txt [list \
+    "differential gain (dB) of ashtune, transistors, extracted gyrator core, $response::corner" \
+    [response::listed itune_ua $currents %.4f] \
+    [response::listed fc_mhz $centres %.5f]] $header $rows
 
 # noise density tuned to 4.0 MHz
 lassign [dict get $found 4e6] itune result
 set frequencies [dict get $result noise_freqs]
 set density [dict get $result noise_density]
-set lines [list \
-    "# input-referred noise density (nV/sqrt(Hz)) of ashtune tuned to 4.0 MHz, with the bench's 1 kohm sources, transistors, extracted gyrator core, $response::corner" \
+testbench::table noise.txt [list \
+    "input-referred noise density (nV/sqrt(Hz)) of ashtune tuned to 4.0 MHz, with the bench's 1 kohm sources, transistors, extracted gyrator core, $response::corner" \
     [response::listed itune_ua [list [expr {$itune * 1e6}]] %.4f] \
     [response::listed fc_mhz [list [expr {[dict get $result fc] / 1e6}]] %.5f] \
     [response::listed band_mhz [list [expr {[dict get $result flo] / 1e6}] [expr {[dict get $result fhi] / 1e6}]] %.5f] \
-    [response::listed noise_uvrms [list [expr {[dict get $result noise] * 1e6}]] %.2f] \
-    "f_hz n_4m0"]
-foreach frequency $frequencies value $density {
-    lappend lines [format "%.10g %.6g" $frequency [expr {$value * 1e9}]]
-}
-response::write noise.txt $lines
+    [response::listed noise_uvrms [list [expr {[dict get $result noise] * 1e6}]] %.2f]] \
+    {f_hz n_4m0} [lmap frequency $frequencies value $density {list $frequency [expr {$value * 1e9}]}]
 
 # centres and currents
 foreach {label key} $response::curves current $currents centre $centres {

@@ -128,7 +128,7 @@ The Layout and Model sections of the plan were read against the netlists and ben
      - The model counts each node capacitor twice. If go and C_out are taken from Y22 of a cell with its 10 pF node still attached, and the model filter adds the node capacitors again, every node carries about 20 pF and the model's centre is 29% low. Subtracting a typical MIM still leaves 4.2% low at ss_hot and 6.0% high at ff_cold, because the MIM follows the capacitor corner.
      - serious
      - The cell's parameters are taken from the cell alone, its outputs held by sources with nothing else on the node. C_in comes from Y11, and the DDA and follower gates are added once on the model node.
-     - Not built yet. ``model_fc_4u`` and ``model_fc_32u`` at every corner and a tcltest known-answer case of the parameter extraction will cover it.
+     - ``model_fc_4u`` and ``model_fc_32u`` at every corner, met within 0.7% on the extracted core. The tcltest cases of ``tests/model.test`` give a cell's known capacitances, gm, odd terms and noise back from synthetic runs.
    * - 15
      - CI time with the extracted core. Magic writes one device per finger, 488 in the core (472 fingers and 16 dummy fingers) against 38 in the schematic, so a filter bench would slow about 12 times and hd3 alone would take about an hour a corner.
      - serious
@@ -143,7 +143,7 @@ The Layout and Model sections of the plan were read against the netlists and ben
      - A cubic fitted at one amplitude mispredicts large signals. The transistors' HD3 rises 3.1 dB from 100 to 200 mV at ff_cold and 5.9 dB at tt, where a cubic predicts 12 dB, so the model's 200 mV records and dynamic range would be up to 9 dB pessimistic. HD3 alone gives no sign for g3.
      - minor
      - g3 and g5 are taken from the runs at 100 and 200 mV, with the sign from the phase of the harmonic, and the model's HD3 at 200 mV is recorded beside the transistors'.
-     - Not built yet. The two-tone record and ``dynamic_range`` will cover it.
+     - The model's HD3 at 100 and 200 mV beside the transistors' in ``doc/records/hd3_model_CORNER.txt`` and ``hd3_transistors_CORNER.txt`` (``make twotone``), and the known-answer cases of the signed harmonic and the odd terms in ``tests/model.test``. ``dynamic_range`` is not reached, because the filter limits before its HD3 reaches −40 dBc (see the design notes), and stays pending.
    * - 18
      - Dummies in a source-node well tied to vdd. The P+ of a dummy on vdd is forward biased against a well that sits near 2.0 V, and LVS drops shorted dummies, so it passes.
      - minor

@@ -114,3 +114,25 @@ In the fix every change sits in `bias_tree`. vbpc and vbnc still come from densi
 Every device keeps at least 107 mV at the tuning currents and stays in saturation at 4 and 32 µA, where the least margin is 29 mV (the vbpd sink at ss_cold and 32 µA). The tuning currents were 7.77, 10.29 and 13.24 µA at tt, 14.0, 19.2 and 25.7 µA at ss_hot, 7.71, 10.21 and 13.11 µA at ss_cold, and 4.86, 6.41 and 8.17 µA at ff_cold. PSP reports vds after its own exchange of source and drain, so a device that conducted backwards would read as saturated, and the bench does not check the orientation. The margins at the crossings are in `doc/crossings.md`.
 
 The bench finds its devices by their schematic names, so `make headroom` runs it with `--schematic`. With the extracted core in place the devices inside the core are renumbered and the bench stops with "no device group".
+
+## Characterising the model
+
+The `model` bench takes every parameter of `model/gm_cell.va` from runs of one `gm_core` with its outputs held at vcm by voltage sources, so that nothing but the cell itself is on its outputs. Its DDA senses a copy of the held levels through its own sources and drives the cell's load gates, which keeps the loads at the operating point of the closed loop and reads the DDA's gate admittance apart from the cell's. The n = 6, 2 and 1 cells are characterised each at the tuning current of the run, and the follower pair into its 2 pF load. The model filter then carries the kit's capacitors once, the cells' own C_in and C_out, and the DDA and follower gates once per node.
+
+The model's centre is within 0.7% of the transistors' (extracted core) at both tuning ends and all four corners (`signoff sim signoff/ashtune.toml model --corner C --samples 0` at each corner). The model leaves out the extracted wiring of the core, about 47 fF on each A and B node, which puts its centre about 0.2% high.
+
+The follower's third harmonic at 1 MHz lay in quadrature with the fundamental at every level, so the extraction, which takes the sign from the phase, stopped. At 1 MHz the harmonic is dynamic, the nonlinear junction and gate capacitance charged through the follower's output resistance, and grows with frequency (−109 dBc at 0.4 V and 1 MHz, −121 dBc at 250 kHz, scratch runs of the bench's follower deck at tt). The follower's odd terms are now taken at 250 kHz, where the harmonic is in phase, and at 0.4 and 0.8 V, because the follower sees the output swing. Its dynamic distortion stays below −85 dBc at 0.8 V and 4 MHz and is left out of the model.
+
+After two `ac` runs in one deck, ngspice names the spectrum of a following `.noise` `noise2` and not `noise1`, so `setplot noise1` found no `onoise_spectrum`. The cell deck runs `.noise` first.
+
+## Dynamic range and in-band intermodulation
+
+The first search for the input level at which the model's HD3 reaches −40 dBc tuned to 4.0 MHz found 1.01 V at tt and did not converge at ss_hot, where the HD3 jumped from −48 to −35 dBc between 1.75 and 1.77 V. With g3 < 0 and g5 > 0 the cell's polynomial folds back near 0.52 V at the cell's input at tt, and above about 0.95 V at the filter's input the model's output amplitude and HD3 become erratic, until it collapses at 1.35 V. The scan now runs from 50 mV to 800 mV in quarter octaves and stops there.
+
+Up to 800 mV the model's HD3 does not reach −40 dBc at any corner (at most −43.5 dBc, at ff_cold), because the filter limits. The output amplitude stops near 0.21 V peak at tt from about 0.3 V of input, and the third harmonic made in the resonators is filtered by the last one. The transistors do the same (tt, extracted core, 13.37 µA, scratch runs of the hd3 bench's deck at larger amplitudes): −53.1, −52.1 and −51.3 dBc at 0.4, 0.6 and 0.8 V with 0.212, 0.217 and 0.219 V peak out, against the model's −53.3, −52.3 and −49.2 dBc at 0.4, 0.57 and 0.8 V (`model` bench, tt). So the dynamic range as the level of −40 dBc HD3 over the noise is not reached, and `dynamic_range` stays unmeasured and pending with the bound that the scan gives. The bench also prints the range to the 1 dB compression point.
+
+Two in-band tones show the limiting directly. At 3.45 and 3.55 MHz, tuned to 3.5 MHz, IM3 is −18.6 dBc at 50 mV per tone on the transistors (tt, extracted core, 10.39 µA, a scratch two-tone run of the hd3 deck) and −18.6 dBc on the model (`make twotone`). The cells' cubic acts on the resonators' circulating currents, which are Q ≈ 6 times the input current, and the products fall in the passband, where the filter does not reject them. The specification has no row on two-tone linearity, and the datasheet states the figures. A later revision could trade tuning ratio for linearity with source degeneration of the pairs.
+
+## Planted fault of the model
+
+A slip inside `gm_core` is characterised into the model as well and leaves the agreement rows met, so the planted fault sits in `filter`, which the model filter does not read. When the node capacitors were split into squares that meet rule MIM.g, the middle A node could have taken the end nodes' two 53.51 µm squares in place of its one 70 µm square. On the model filter with that slip (scratch run of the `model` bench's ac deck at tt and 4 µA) the centre falls 4.3% to 1.970 MHz, while the gain at centre (−1.78 dB) and the bandwidth (15.9%) stay within their limits, so only the agreement row catches it. The patch is `tests/faults/middle_mim_as_end.patch`, aimed at `model_fc_4u`.
