@@ -104,7 +104,7 @@ twotone: extract model
 	$(call corners,twotone)
 	for corner in $(RECORD_CORNERS); do \
 		run=build/runs/twotone.$$corner/spec/twotone/$$corner; \
-		for table in twotone im3_model hd3_model hd3_transistors; do \
+		for table in passband_model twotone im3_model hd3_model hd3_transistors; do \
 			$(call record,$$run/$$table.txt,twotone,doc/records/$${table}_$$corner.txt) || exit 1; \
 		done; \
 	done

@@ -8,7 +8,7 @@ namespace eval block {
     variable levels {0.1 0.2}
     variable frequency 1e6
     variable follower_levels {0.4 0.8}
-    variable follower_frequency 250e3
+    variable follower_frequency 25e3
     variable filter [file join $testbench::root model filter.sp]
 }
 
@@ -279,11 +279,11 @@ proc block::tune {target pointsVar} {
 }
 
 # hd3 and output amplitude from 50 mV up in quarter octaves
-# the scan ends at 800 mV, four times the top of the fitted range, because
-# above about 1 V the model's polynomial folds back and its hd3 is erratic
+# the scan ends at 400 mV, the highest level at which the transistors are
+# recorded beside the model, because higher up the model's polynomial folds back
 proc block::scan {tag cards fc} {
     set rows {}
-    for {set step 0} {$step <= 16} {incr step} {
+    for {set step 0} {$step <= 12} {incr step} {
         set level [expr {0.05 * 2.0 ** ($step / 4.0)}]
         lassign [hd3 ${tag}_[format %.0fm [expr {$level * 1e3}]] $cards $fc $level] hd3 output
         lappend rows [list $level $hd3 $output]

@@ -7,11 +7,21 @@ set points {}
 foreach itune {4e-6 32e-6} label {4u 32u} {
     dict set points $itune [lindex [block::centre end_$label $itune] 0]
 }
+set rows {}
 foreach target {3e6 3.5e6 4e6} label {3m0 3m5 4m0} {
     lassign [block::tune $target points] itune cards($label)
-    set fc($label) [dict get [block::ac tuned_$label $cards($label)] fc]
+    set result [block::ac tuned_$label $cards($label)]
+    set fc($label) [dict get $result fc]
+    set freqs [dict get $result freqs]
+    set gains [dict get $result gains]
+    lappend rows [list [expr {$itune * 1e6}] [expr {$fc($label) / 1e6}] [dict get $result gain] \
+        [dict get $result fbw] [meas::rejection $freqs $gains $fc($label) 0.5] \
+        [meas::rejection $freqs $gains $fc($label) 2.0]]
     testbench::figure itune_${label}_model_ua [expr {$itune * 1e6}]
 }
+testbench::table passband_model.txt \
+    [list "passband of the Verilog-A model of ashtune tuned to 3.0, 3.5 and 4.0 MHz, $corner"] \
+    {itune_ua fc_mhz gain_db fbw_pct rej_low_db rej_high_db} $rows
 
 # two tones 100 kHz apart about 3.5 MHz, 20 us to settle, then 40 us on a 50 kHz grid
 # the spectra are kept at 100 and 200 mV per tone, im3 at every level

@@ -1,0 +1,170 @@
+namespace eval characteristics {}
+
+proc characteristics::Read {path} {
+    if {![file readable $path]} {
+        error "characteristics: cannot read \"$path\""
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# rows of a limits file in file order, each a dict of name about min max unit stretch
+proc characteristics::limits {path} {
+    set rows {}
+    set row {}
+    foreach line [split [Read $path] \n] {
+        set line [string trim $line]
+        if {$line eq "\[\[spec\]\]" || [string match {\[*} $line]} {
+            if {[dict size $row]} {
+                lappend rows $row
+            }
+            set row {}
+            if {$line eq "\[\[spec\]\]"} {
+                set row [dict create stretch 0]
+            }
+            continue
+        }
+        if {![dict size $row] || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            continue
+        }
+        switch -- $key {
+            name - about - unit {
+                if {![regexp {^"(.*)"$} $value -> text]} {
+                    error "characteristics: $key is not a string in \"$line\""
+                }
+                dict set row $key $text
+            }
+            min - max {
+                if {![string is double -strict $value]} {
+                    error "characteristics: $key is not a number in \"$line\""
+                }
+                dict set row $key $value
+            }
+            stretch {
+                dict set row stretch [expr {$value eq "true"}]
+            }
+        }
+    }
+    if {[dict size $row]} {
+        lappend rows $row
+    }
+    foreach row $rows {
+        foreach key {name about unit} {
+            if {![dict exists $row $key]} {
+                error "characteristics: a row of \"$path\" has no $key"
+            }
+        }
+    }
+    return $rows
+}
+
+# values of a sign-off run, a dict of row to a list of {where value}
+proc characteristics::values {path} {
+    set lines [split [string trim [Read $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "characteristics: \"$path\" does not start with the header of a values table"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "characteristics: \"$line\" does not hold five fields"
+        }
+        lassign $fields row where value
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            error "characteristics: value \"$value\" of $row at $where is not a number"
+        }
+        dict lappend values $row [list $where $value]
+    }
+    return $values
+}
+
+proc characteristics::Number {value} {
+    set magnitude [expr {abs($value)}]
+    set text [format [expr {$magnitude >= 100 ? "%.0f" : $magnitude >= 10 ? "%.1f" : "%.2f"}] $value]
+    return [string map {- −} $text]
+}
+
+proc characteristics::Limit {row} {
+    set unit [dict get $row unit]
+    if {[dict exists $row min] && [dict exists $row max]} {
+        return "[Number [dict get $row min]] to [Number [dict get $row max]]"
+    } elseif {[dict exists $row min]} {
+        return "≥ [Number [dict get $row min]]"
+    } elseif {[dict exists $row max]} {
+        return "≤ [Number [dict get $row max]]"
+    }
+    return "none"
+}
+
+# one table line a row: least, typical (tt) and greatest over the corners or the samples
+proc characteristics::table {limits values} {
+    set lines [list \
+        "| Parameter | Min | Typ | Max | Limit | Unit | From |" \
+        "|---|---|---|---|---|---|---|"]
+    foreach row $limits {
+        set about [dict get $row about]
+        set source "transistors, extracted core"
+        if {[regexp {^(.*) \((transistors|model|layout)\)$} $about -> about kind]} {
+            set source [dict get {transistors "transistors, extracted core" model model layout layout} $kind]
+        }
+        if {[dict get $row stretch]} {
+            append about " (stretch)"
+        }
+        set name [dict get $row name]
+        if {![dict exists $values $name]} {
+            lappend lines "| $about | not measured | | | [Limit $row] | [dict get $row unit] | $source |"
+            continue
+        }
+        set numbers [lmap entry [dict get $values $name] {lindex $entry 1}]
+        set typical ""
+        foreach entry [dict get $values $name] {
+            if {[lindex $entry 0] eq "tt"} {
+                set typical [Number [lindex $entry 1]]
+            }
+        }
+        if {[string match "*sample*" [lindex [dict get $values $name] 0 0]]} {
+            set typical "[llength $numbers] samples"
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $about \
+            [Number [tcl::mathfunc::min {*}$numbers]] $typical [Number [tcl::mathfunc::max {*}$numbers]] \
+            [Limit $row] [dict get $row unit] $source]
+    }
+    return [join $lines \n]
+}
+
+# the datasheet from its source with the table in place of its marker line
+proc characteristics::fill {source limits values} {
+    set table [table [limits $limits] [values $values]]
+    set lines {}
+    set found 0
+    foreach line [split [Read $source] \n] {
+        if {$line eq "@characteristics@"} {
+            lappend lines $table
+            incr found
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$found != 1} {
+        error "characteristics: \"$source\" holds the marker @characteristics@ $found times, not once"
+    }
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh doc/characteristics.tcl SOURCE LIMITS VALUES OUTPUT"
+        exit 2
+    }
+    lassign $argv source limits values output
+    if {[catch {characteristics::fill $source $limits $values} text]} {
+        puts stderr $text
+        exit 1
+    }
+    set f [open $output w]
+    puts -nonewline $f $text
+    close $f
+}

@@ -1,0 +1,104 @@
+# the datasheet's curves, drawn by make datasheet from the tables in doc/records/
+
+set terminal pngcairo size 640,420 font "DejaVu Sans,10" linewidth 1.5 noenhanced
+set datafile commentschars "#"
+set key autotitle columnheader
+set grid
+corners = "tt ss_hot ss_cold ff_cold"
+records = "doc/records/"
+
+# response over the tuning range at tt
+set output "doc/response_tt.png"
+set logscale x
+set xrange [1:12]
+set yrange [-70:5]
+set xtics (1, 1.5, 2, 3, 4, 6, 8, 10)
+set xlabel "frequency (MHz)"
+set ylabel "differential gain (dB)"
+set key bottom right
+set title "Response over the tuning range, tt (transistors, extracted core)"
+plot for [column=2:6] records."response_tt.txt" using ($1 / 1e6):column with lines \
+    title word("4µA 32µA 3.0MHz 3.5MHz 4.0MHz", column - 1)
+
+# response at the four corners tuned to 3.5 MHz
+set output "doc/response_corners.png"
+set title "Tuned to 3.5 MHz at the four corners (transistors, extracted core)"
+plot for [column=2:5] records."response_corners.txt" using ($1 / 1e6):column with lines \
+    title word(corners, column - 1)
+
+# input-referred noise density tuned to 4.0 MHz
+set output "doc/noise_4m0.png"
+set logscale y
+set xrange [2.5:6]
+set xtics (2.5, 3, 3.5, 4, 4.5, 5, 6)
+set yrange [100:2000]
+set ytics (100, 150, 200, 300, 500, 700, 1000, 1500, 2000)
+set ylabel "input noise density (nV/√Hz)"
+set format y "%g"
+set key top right
+set title "Input-referred noise, tuned to 4.0 MHz (transistors, extracted core)"
+plot for [column=2:5] records."noise_4m0.txt" using ($1 / 1e6):column with lines \
+    title word(corners, column - 1)
+unset logscale y
+set ytics autofreq
+
+# centre against tuning current, model sweep and transistor ends
+set output "doc/centre_sweep.png"
+set logscale xy
+set xrange [3.5:36]
+set yrange [1.2:10]
+set xtics (4, 8, 16, 32)
+set ytics (1.5, 2, 3, 4, 6, 8)
+set format x "%g"
+set xlabel "tuning current (µA)"
+set ylabel "centre (MHz)"
+set key top left
+set title "Centre against tuning current (lines model, points transistors)"
+plot for [i=1:4] records."sweep_".word(corners, i).".txt" using 1:2 with lines \
+    linecolor i title word(corners, i), \
+    for [i=1:4] records."sweep_transistors_".word(corners, i).".txt" using 1:2 with points \
+    pointtype 7 linecolor i notitle, \
+    3.0 with lines dashtype 2 linecolor "gray" notitle, \
+    4.0 with lines dashtype 2 linecolor "gray" notitle
+unset logscale xy
+set xtics autofreq
+set ytics autofreq
+
+# hd3 against input level at 3.0 and 4.0 MHz, tt
+set output "doc/hd3_level.png"
+set logscale x
+set xrange [40:1000]
+set yrange [-80:-20]
+set xlabel "input level (mV peak, differential)"
+set ylabel "HD3 (dBc)"
+set key bottom right
+set title "HD3 at the centre, tt (lines model, points transistors)"
+plot records."hd3_model_tt.txt" using 1:2 with lines linecolor 1 title "3.0 MHz", \
+    records."hd3_model_tt.txt" using 1:3 with lines linecolor 2 title "4.0 MHz", \
+    records."hd3_transistors_tt.txt" using 1:2 with points pointtype 7 linecolor 1 notitle, \
+    records."hd3_transistors_tt.txt" using 1:3 with points pointtype 7 linecolor 2 notitle, \
+    -40 with lines dashtype 2 linecolor "gray" title "limit"
+
+# two-tone intermodulation, tuned to 3.5 MHz
+set output "doc/twotone.png"
+set xrange [8:250]
+set yrange [-70:0]
+set xlabel "level of each tone (mV peak, differential)"
+set ylabel "IM3 (dBc)"
+set key bottom right
+set title "IM3 of two tones at 3.45 and 3.55 MHz (model)"
+plot for [corner in corners] records."im3_model_".corner.".txt" using 1:2 with linespoints \
+    pointtype 7 title corner
+
+# blocker desense of a 50 mV carrier at 3.5 MHz
+set output "doc/blocking.png"
+unset logscale x
+set xrange [0:550]
+set xtics autofreq
+set yrange [*:0.5]
+set xlabel "blocker level (mV peak, differential)"
+set ylabel "change of carrier gain (dB)"
+set title "Desense by one blocker, tuned to 3.5 MHz, tt (transistors, extracted core)"
+plot records."blocking.txt" using 1:2 with linespoints pointtype 7 title "blocker at 1.75 MHz", \
+    records."blocking.txt" using 1:3 with linespoints pointtype 5 title "blocker at 7.0 MHz", \
+    -1 with lines dashtype 2 linecolor "gray" title "1 dB"

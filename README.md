@@ -67,29 +67,36 @@ Only `gyrator_core` is drawn. `layout/gyrator_core.py` places the kit's PCells a
 
 ## Use
 
-The project needs ngspice, tclsh with tcltest, KLayout with its Python module under `$PYTHON_EXE`, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice, OpenVAF, tclsh with tcltest, KLayout with its Python module under `$PYTHON_EXE`, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
 make            # every bench once at the typical corner, and its table
-make test       # the tcltest suite, then signoff run on each configuration (draws and extracts the core first)
+make test       # the tcltest suite, then signoff run on each configuration (draws, extracts and compiles first)
 make layout     # build/gds/gyrator_core.gds
 make extract    # signoff's extraction of the core and its merged fingers in build/extracted/
+make model      # the Verilog-A cells compiled by OpenVAF into build/model/
 make picture    # doc/gyrator_core.png from the drawn core
 make headroom   # saturation margin of every device group at the four corners, schematic
 make crossings  # ac, cmfb, gm_block and headroom at the crossings, outside CI
+make sweep      # the model over the tuning range at the four corners, with the transistors' ends
+make twotone    # the model's two-tone spectra and HD3 against level, with the transistors' HD3
+make responses  # gain curves and noise density of the transistors at the four corners
+make blocking   # desense of a 3.5 MHz carrier by one blocker, transistors at tt
+make datasheet  # doc/datasheet.md and its plots from the records and a sign-off run's values
 ```
 
-`make gm_block` runs the design bench of one transconductor at the typical corner. Its figures, and those of `make headroom`, are in `doc/design_notes.md`.
+The record targets run outside CI, two corners at a time (`JOBS=4` runs four), and write text tables with their command and date into `doc/records/`. `make datasheet` draws the plots with gnuplot, which it installs from Debian's `gnuplot-nox` when it is missing. `make gm_block` runs the design bench of one transconductor at the typical corner. Its figures, and those of `make headroom`, are in `doc/design_notes.md`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written SPICE block a file: `gm_core`, `cmfb_dda`, `gyrator_core`, `bias_tree`, `sf_buffer`, `filter`, `ashtune` |
+| `model/` | the Verilog-A transconductor `gm_cell.va` and follower `buffer.va`, and the model filter `filter.sp` |
 | `layout/` | the drawing script of `gyrator_core`, its picture script, and the finger merge of its extraction |
-| `benches/` | Tcl command benches `ac`, `hd3`, `function`, `core`, `gm_block`, `headroom` and the plain deck `cmfb` |
-| `meas/` | the Tcl package that finds edges, centre, gain, rejection, tone levels, noise, phase margin and settling, and runs ngspice |
-| `tests/` | tcltest cases for `meas/`, the finger merge and the headroom bench, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `benches/` | Tcl command benches `ac`, `hd3`, `function`, `core`, `model`, `gm_block`, `headroom`, the record benches `sweep`, `twotone`, `response`, `blocking`, and the plain deck `cmfb` |
+| `meas/` | the Tcl package that finds edges, centre, gain, rejection, tone levels, intermodulation, noise, phase margin and settling, takes the model's parameters from block runs, and runs ngspice |
+| `tests/` | tcltest cases for `meas/`, the model's parameter extraction, the finger merge, the headroom, blocking and response benches and the datasheet table, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the filter's configuration (kind models), the drawn core's configuration (kind analog), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
-| `doc/` | the plan review table, the design notes, the crossing record and the picture of the core |
+| `doc/` | the datasheet and its generator, the plan review table, the design notes, the crossing record, the records in `doc/records/` and the plots |

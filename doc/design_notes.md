@@ -121,15 +121,15 @@ The `model` bench takes every parameter of `model/gm_cell.va` from runs of one `
 
 The model's centre is within 0.7% of the transistors' (extracted core) at both tuning ends and all four corners (`signoff sim signoff/ashtune.toml model --corner C --samples 0` at each corner). The model leaves out the extracted wiring of the core, about 47 fF on each A and B node, which puts its centre about 0.2% high.
 
-The follower's third harmonic at 1 MHz lay in quadrature with the fundamental at every level, so the extraction, which takes the sign from the phase, stopped. At 1 MHz the harmonic is dynamic, the nonlinear junction and gate capacitance charged through the follower's output resistance, and grows with frequency (−109 dBc at 0.4 V and 1 MHz, −121 dBc at 250 kHz, scratch runs of the bench's follower deck at tt). The follower's odd terms are now taken at 250 kHz, where the harmonic is in phase, and at 0.4 and 0.8 V, because the follower sees the output swing. Its dynamic distortion stays below −85 dBc at 0.8 V and 4 MHz and is left out of the model.
+The follower's third harmonic at 1 MHz lay in quadrature with the fundamental at every level, so the extraction, which takes the sign from the phase, stopped. At 1 MHz the harmonic is dynamic, the nonlinear junction and gate capacitance charged through the follower's output resistance, and grows with frequency (−109 dBc at 0.4 V and 1 MHz, −121 dBc at 250 kHz, scratch runs of the bench's follower deck at tt). At 250 kHz the harmonic was in phase at tt (−121 dBc at 0.4 V), but at ff_cold with the 4.9 µA that tunes to 3.0 MHz it was still in quadrature, since the follower's current and so its output conductance are lowest there. The follower's odd terms are now taken at 25 kHz, and at 0.4 and 0.8 V, because the follower sees the output swing. Its dynamic distortion stays below −85 dBc at 0.8 V and 4 MHz and is left out of the model.
 
 After two `ac` runs in one deck, ngspice names the spectrum of a following `.noise` `noise2` and not `noise1`, so `setplot noise1` found no `onoise_spectrum`. The cell deck runs `.noise` first.
 
 ## Dynamic range and in-band intermodulation
 
-The first search for the input level at which the model's HD3 reaches −40 dBc tuned to 4.0 MHz found 1.01 V at tt and did not converge at ss_hot, where the HD3 jumped from −48 to −35 dBc between 1.75 and 1.77 V. With g3 < 0 and g5 > 0 the cell's polynomial folds back near 0.52 V at the cell's input at tt, and above about 0.95 V at the filter's input the model's output amplitude and HD3 become erratic, until it collapses at 1.35 V. The scan now runs from 50 mV to 800 mV in quarter octaves and stops there.
+The first search for the input level at which the model's HD3 reaches −40 dBc tuned to 4.0 MHz found 1.01 V at tt and did not converge at ss_hot, where the HD3 jumped from −48 to −35 dBc between 1.75 and 1.77 V. With g3 < 0 and g5 > 0 the cell's polynomial folds back near 0.52 V at the cell's input at tt, and above about 0.95 V at the filter's input the model's output amplitude and HD3 become erratic, until it collapses at 1.35 V. At 800 mV the model tuned to 3.0 MHz at tt had already collapsed (24.5 mV out, `make twotone` before the change). The scan now runs from 50 mV in quarter octaves to 400 mV, the highest level at which the transistors are recorded beside the model, and stops there.
 
-Up to 800 mV the model's HD3 does not reach −40 dBc at any corner (at most −43.5 dBc, at ff_cold), because the filter limits. The output amplitude stops near 0.21 V peak at tt from about 0.3 V of input, and the third harmonic made in the resonators is filtered by the last one. The transistors do the same (tt, extracted core, 13.37 µA, scratch runs of the hd3 bench's deck at larger amplitudes): −53.1, −52.1 and −51.3 dBc at 0.4, 0.6 and 0.8 V with 0.212, 0.217 and 0.219 V peak out, against the model's −53.3, −52.3 and −49.2 dBc at 0.4, 0.57 and 0.8 V (`model` bench, tt). So the dynamic range as the level of −40 dBc HD3 over the noise is not reached, and `dynamic_range` stays unmeasured and pending with the bound that the scan gives. The bench also prints the range to the 1 dB compression point.
+Up to 400 mV the model's HD3 does not reach −40 dBc at any corner (at most −52.2 dBc, at ff_cold), because the filter limits. The output amplitude stops near 0.21 V peak at tt from about 0.3 V of input, and the third harmonic made in the resonators is filtered by the last one. The transistors do the same (tt, extracted core, 13.37 µA, scratch runs of the hd3 bench's deck at larger amplitudes): −53.1, −52.1 and −51.3 dBc at 0.4, 0.6 and 0.8 V with 0.212, 0.217 and 0.219 V peak out, against the model's −53.3, −52.3 and −49.2 dBc at 0.4, 0.57 and 0.8 V (`model` bench at tt, while its scan still ran to 800 mV). So the dynamic range as the level of −40 dBc HD3 over the noise is not reached, and `dynamic_range` stays unmeasured and pending with the bound that the scan gives. The bench also prints the range to the 1 dB compression point.
 
 Two in-band tones show the limiting directly. At 3.45 and 3.55 MHz, tuned to 3.5 MHz, IM3 is −18.6 dBc at 50 mV per tone on the transistors (tt, extracted core, 10.39 µA, a scratch two-tone run of the hd3 deck) and −18.6 dBc on the model (`make twotone`). The cells' cubic acts on the resonators' circulating currents, which are Q ≈ 6 times the input current, and the products fall in the passband, where the filter does not reject them. The specification has no row on two-tone linearity, and the datasheet states the figures. A later revision could trade tuning ratio for linearity with source degeneration of the pairs.
 

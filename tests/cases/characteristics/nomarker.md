@@ -1,0 +1,3 @@
+Datasheet
+
+no marker

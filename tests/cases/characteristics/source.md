@@ -1,0 +1,5 @@
+Datasheet
+
+@characteristics@
+
+end
