@@ -266,7 +266,6 @@ proc block::hd3 {tag cards fc level} {
 proc block::centre {tag itune} {
     set cards [cards $tag $itune]
     set result [ac $tag $cards]
-    dict set result cards $cards
     return [list [dict get $result fc] $result]
 }
 
