@@ -67,8 +67,9 @@ set ytics autofreq
 # hd3 against input level at 3.0 and 4.0 MHz, tt
 set output "doc/hd3_level.png"
 set logscale x
-set xrange [40:1000]
-set yrange [-80:-20]
+set xrange [40:500]
+set xtics (50, 100, 200, 400)
+set yrange [-80:-30]
 set xlabel "input level (mV peak, differential)"
 set ylabel "HD3 (dBc)"
 set key bottom right
@@ -82,6 +83,7 @@ plot records."hd3_model_tt.txt" using 1:2 with lines linecolor 1 title "3.0 MHz"
 # two-tone intermodulation, tuned to 3.5 MHz
 set output "doc/twotone.png"
 set xrange [8:250]
+set xtics (10, 20, 50, 100, 200)
 set yrange [-70:0]
 set xlabel "level of each tone (mV peak, differential)"
 set ylabel "IM3 (dBc)"
@@ -101,4 +103,4 @@ set ylabel "change of carrier gain (dB)"
 set title "Desense by one blocker, tuned to 3.5 MHz, tt (transistors, extracted core)"
 plot records."blocking.txt" using 1:2 with linespoints pointtype 7 title "blocker at 1.75 MHz", \
     records."blocking.txt" using 1:3 with linespoints pointtype 5 title "blocker at 7.0 MHz", \
-    -1 with lines dashtype 2 linecolor "gray" title "1 dB"
+    -1 with lines dashtype 2 linecolor "gray" title "-1 dB"

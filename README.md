@@ -26,38 +26,40 @@ The vcm output resistance was measured by the `headroom` bench (`make headroom`,
 
 ## Results
 
-All figures of the filter below come from the run `signoff run signoff/ashtune.toml` that `.ci/run` makes on this revision, at the four corners of the limits file, with the drawn and extracted gyrator core (parallel fingers merged, see Layout) in all three resonator positions. The input cell, the terminations, the followers and the bias tree are schematic (sg13_hv devices with junction areas), with estimated wire loads for the routing between the cores, the MIMs and the other cells. signoff labels these rows "met on the schematic" because their benches hold cells that are not drawn. The limits are the specification's. Gain, bandwidth and rejection are taken at the tuning current that sets the centre (the geometric mean of the −3 dB edges) to 3.0 or 4.0 MHz, which each bench finds itself.
+The extracted columns come from `signoff run signoff/ashtune.toml` in the `.ci/run` of revision f7cbaf5 (2026-12-23), at the four corners of the limits file, with the drawn and extracted gyrator core (parallel fingers merged, see Layout) in all three resonator positions. The input cell, the terminations, the followers and the bias tree are schematic (sg13_hv devices with junction areas), with estimated wire loads for the routing between the cores, the MIMs and the other cells. signoff labels these rows "met on the schematic" because their benches hold cells that are not drawn. The schematic column is `signoff sim signoff/ashtune.toml BENCH --corner tt --schematic --samples 0` of the ac, hd3, function and cmfb benches on the same revision. The model column is the Verilog-A model filter at tt: its centres and noise from the `model` bench of the same CI run, the rest from `make twotone` (records `doc/records/passband_model_tt.txt` and `hd3_model_tt.txt`). The limits are the specification's. Gain, bandwidth and rejection are taken at the tuning current that sets the centre (the geometric mean of the −3 dB edges) to 3.0 or 4.0 MHz, which each bench finds itself.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| centre at 4 µA (MHz) | ≤ 3.0 | 2.05 | 1.50 | 2.07 | 2.67 |
-| centre at 32 µA (MHz) | ≥ 4.0 | 6.13 | 4.37 | 6.21 | 8.04 |
-| gain at centre, 3.0 MHz (dB) | −3 to +1 | 0.37 | 0.05 | 0.36 | 0.49 |
-| gain at centre, 4.0 MHz (dB) | −3 to +1 | 0.31 | −0.40 | 0.33 | 0.48 |
-| −3 dB bandwidth, 3.0 MHz (%) | 12 to 22 | 17.6 | 17.5 | 17.6 | 17.6 |
-| −3 dB bandwidth, 4.0 MHz (%) | 12 to 22 | 17.6 | 17.4 | 17.6 | 17.6 |
-| rejection at 0.5× / 2×, 3.0 MHz (dB) | ≥ 35 | 68.7 / 45.2 | 68.4 / 44.9 | 68.7 / 45.2 | 68.8 / 45.4 |
-| rejection at 0.5× / 2×, 4.0 MHz (dB) | ≥ 35 | 68.7 / 45.1 | 68.0 / 44.5 | 68.6 / 45.1 | 68.8 / 45.3 |
-| HD3, 100 mV peak, 3.0 MHz (dBc) | ≤ −40 | −60.4 | −67.9 | −59.1 | −56.3 |
-| HD3, 100 mV peak, 4.0 MHz (dBc) | ≤ −40 | −64.2 | −73.4 | −62.9 | −58.9 |
-| input noise over the passband, 4.0 MHz (µVrms) | ≤ 300 | 147 | 181 | 123 | 130 |
-| supply power, 4.0 MHz (mW) | ≤ 6 at tt | 3.30 | 5.48¹ | 2.91¹ | 2.44¹ |
-| selectivity from power-up, 3.5 MHz carrier (dB) | ≥ 35 | 45.9 | 45.0 | 46.0 | 46.7 |
-| ring-down 10 µs after the burst (dB) | ≤ −40 | −73.5 | −75.4 | −73.9 | −74.5 |
-| start-up at 4 µA (µs) | ≤ 50 | 1.66 | 1.77 | 1.79 | 1.56 |
-| least CMFB phase margin, 4 and 32 µA (deg) | ≥ 45 | 83.8 | 84.6 | 84.6 | 82.9 |
-| HD3, 200 mV peak, 3.0 MHz (dBc, stretch) | ≤ −40 | −54.5 | −58.2 | −54.3 | −53.3 |
-| HD3, 200 mV peak, 4.0 MHz (dBc, stretch) | ≤ −40 | −55.9 | −62.9 | −55.4 | −54.1 |
+| Figure | Limit | Schematic tt | Extracted tt | ss_hot | ss_cold | ff_cold | Model tt |
+|---|---|---|---|---|---|---|---|
+| centre at 4 µA (MHz) | ≤ 3.0 | 2.06 | 2.05 | 1.49 | 2.07 | 2.67 | 2.06 |
+| centre at 32 µA (MHz) | ≥ 4.0 | 6.16 | 6.13 | 4.37 | 6.21 | 8.04 | 6.13 |
+| gain at centre, 3.0 MHz (dB) | −3 to +1 | 0.32 | 0.37 | 0.05 | 0.35 | 0.49 | 0.29 |
+| gain at centre, 4.0 MHz (dB) | −3 to +1 | 0.27 | 0.31 | −0.40 | 0.32 | 0.48 | 0.25 |
+| −3 dB bandwidth, 3.0 MHz (%) | 12 to 22 | 17.7 | 17.6 | 17.5 | 17.6 | 17.6 | 17.7 |
+| −3 dB bandwidth, 4.0 MHz (%) | 12 to 22 | 17.7 | 17.6 | 17.4 | 17.6 | 17.6 | 17.6 |
+| rejection at 0.5× / 2×, 3.0 MHz (dB) | ≥ 35 | 68.6 / 45.1 | 68.7 / 45.2 | 68.4 / 44.9 | 68.7 / 45.2 | 68.8 / 45.4 | 68.5 / 45.0 |
+| rejection at 0.5× / 2×, 4.0 MHz (dB) | ≥ 35 | 68.5 / 45.0 | 68.7 / 45.1 | 68.0 / 44.5 | 68.6 / 45.1 | 68.8 / 45.3 | 68.5 / 44.9 |
+| HD3, 100 mV peak, 3.0 MHz (dBc) | ≤ −40 | −60.5 | −60.4 | −67.9 | −59.1 | −56.3 | −60.6 |
+| HD3, 100 mV peak, 4.0 MHz (dBc) | ≤ −40 | −64.2 | −64.2 | −73.4 | −62.9 | −58.9 | −64.3 |
+| input noise over the passband, 4.0 MHz (µVrms) | ≤ 300 | 148 | 147 | 181 | 123 | 130 | 146 |
+| supply power, 4.0 MHz (mW) | ≤ 6 at tt | 3.27 | 3.30 | 5.48¹ | 2.91¹ | 2.44¹ | not modelled |
+| selectivity from power-up, 3.5 MHz carrier (dB) | ≥ 35 | 45.7 | 45.9 | 45.0 | 46.0 | 46.7 | not run |
+| ring-down 10 µs after the burst (dB) | ≤ −40 | −73.6 | −73.5 | −75.4 | −73.9 | −74.5 | not run |
+| start-up at 4 µA (µs) | ≤ 50 | 1.71 | 1.66 | 1.76 | 1.78 | 1.56 | not modelled |
+| least CMFB phase margin, 4 and 32 µA (deg) | ≥ 45 | 84.2 | 83.8 | 84.6 | 84.6 | 82.9 | not modelled |
+| HD3, 200 mV peak, 3.0 MHz (dBc, stretch) | ≤ −40 | −54.5 | −54.5 | −58.2 | −54.3 | −53.3 | −54.7 |
+| HD3, 200 mV peak, 4.0 MHz (dBc, stretch) | ≤ −40 | −55.8 | −55.9 | −62.9 | −55.4 | −54.1 | −55.9 |
 
 ¹ Printed by the hd3 bench and not judged, since the specification states power at tt and 3.3 V only.
 
-Over 16 mismatch samples at tt the gain at centre stays between +0.27 and +0.41 dB at 3.0 MHz and between +0.24 and +0.35 dB at 4.0 MHz (same run, extracted core).
+Over 16 mismatch samples at tt the gain at centre stays between +0.27 and +0.41 dB at 3.0 MHz and between +0.24 and +0.35 dB at 4.0 MHz (same CI run, extracted core).
 
-The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the same CI run: zero DRC errors, an LVS match of 38 devices and 15 ports, and the resonance of one core with the filter's node capacitance at 32 µA of 6.07, 4.33, 6.15 and 7.96 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). The core covers 9621 µm² (the stretch row `core_area`).
+The model's centre agrees with the transistors' (extracted core) within 0.47, 0.35, 0.44 and 0.52% at 4 µA and 0.06, 0.67, 0.09 and 0.18% at 32 µA at tt, ss_hot, ss_cold and ff_cold (rows `model_fc_4u` and `model_fc_32u`, limit 3%, same CI run). The planted fault of the model, the middle node given the end nodes' MIMs, is caught by `model_fc_4u`. The stretch row `dynamic_range` is not measured and stays in `signoff/pending`: up to 400 mV of input the model's HD3 stays below −40 dBc at every corner, because the filter limits first, so the range is at least 64.0 dB, and 57.9 to 62.6 dB up to the 1 dB compression point. Two in-band tones of 50 mV each already give −12 to −27 dBc of IM3. The datasheet gives these linearity figures in full.
 
-The whole `.ci/run` took 17 min 22 s of wall time on 8 cores from a clean clone with an empty HOME.
+The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the same CI run: zero DRC errors, an LVS match of 38 devices and 15 ports, and the resonance of one core with the filter's node capacitance at 32 µA of 6.07, 4.33, 6.15 and 7.96 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). The core covers 9621 µm² (the stretch row `core_area`). Both configurations end in SIGNOFF PASS.
 
-What is not built yet is listed in `signoff/pending`: the Verilog-A model and its agreement rows, the model's planted fault, the dynamic range stretch row that the model computes, and the datasheet.
+The whole `.ci/run` took 19 min 35 s of wall time on 8 cores from a clean clone with an empty HOME, while one record run of the two-tone bench shared the machine for its first minutes.
+
+The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters.
 
 ## Layout
 
