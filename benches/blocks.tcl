@@ -249,16 +249,11 @@ proc block::transient {tag cards signal stop step} {
     return [dict get [Table $name] output]
 }
 
-# hd3 of the model filter at one input level at its centre, 10 us to settle, 20 cycles
+# hd3 of the model filter at one input level at its centre, on the testbench's record
 # returns the hd3 and the output amplitude
 proc block::hd3 {tag cards fc level} {
-    set samples 200
-    set cycles 20
-    set period [expr {1.0 / $fc}]
-    set step [expr {$period / $samples}]
-    set stop [expr {(ceil(10e-6 / $period) + $cycles) * $period}]
-    set output [testbench::tail [transient hd3_$tag $cards "sin(0 $level $fc)" $stop $step] \
-        [expr {$samples * $cycles}]]
+    lassign [testbench::tone_record $fc] step stop count
+    set output [testbench::tail [transient hd3_$tag $cards "sin(0 $level $fc)" $stop $step] $count]
     return [list [meas::hd3 $output $step $fc] [meas::tone $output $step $fc]]
 }
 

@@ -1,14 +1,5 @@
 source [file join [file dirname [info script]] blocks.tcl]
 
-# passband figures of one ac result
-proc passband {result} {
-    set freqs [dict get $result freqs]
-    set gains [dict get $result gains]
-    set fc [dict get $result fc]
-    return [list [expr {$fc / 1e6}] [dict get $result gain] [dict get $result fbw] \
-        [meas::rejection $freqs $gains $fc 0.5] [meas::rejection $freqs $gains $fc 2.0]]
-}
-
 set columns {itune_ua fc_mhz gain_db fbw_pct rej_low_db rej_high_db}
 set corner $env(SIGNOFF_CORNER)
 
@@ -17,7 +8,7 @@ set rows {}
 for {set step 0} {$step < 16} {incr step} {
     set itune [expr {4e-6 * 8.0 ** ($step / 15.0)}]
     lassign [block::centre sweep_$step $itune] fc result
-    lappend rows [list [expr {$itune * 1e6}] {*}[passband $result]]
+    lappend rows [list [expr {$itune * 1e6}] {*}[testbench::passband $result]]
 }
 testbench::table sweep.txt [list "tuning sweep of the Verilog-A model of ashtune, $corner"] $columns $rows
 
@@ -25,7 +16,7 @@ testbench::table sweep.txt [list "tuning sweep of the Verilog-A model of ashtune
 set ends {}
 foreach itune {4e-6 32e-6} label {4u 32u} {
     set result [testbench::ac end_$label $itune]
-    lappend ends [list [expr {$itune * 1e6}] {*}[passband $result]]
+    lappend ends [list [expr {$itune * 1e6}] {*}[testbench::passband $result]]
     testbench::figure fc_${label}_transistors_mhz [expr {[dict get $result fc] / 1e6}]
 }
 testbench::table sweep_transistors.txt \

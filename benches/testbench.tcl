@@ -156,17 +156,37 @@ proc testbench::tail {values count} {
     return [lrange $values end-[expr {$count - 1}] end]
 }
 
-# hd3 of a tone at the centre, 10 us to settle, then a coherent record of 20 cycles
-# returns the hd3, the output amplitude and the transient table
-proc testbench::hd3 {tag itune frequency amplitude {saves {v(outp) v(outn)}}} {
+# time step, stop time and record length of a tone at the centre:
+# 10 us to settle, then a coherent record of 20 cycles at 200 samples a cycle
+proc testbench::tone_record {frequency} {
     set samples 200
     set cycles 20
     set period [expr {1.0 / $frequency}]
     set step [expr {$period / $samples}]
     set stop [expr {(ceil(10e-6 / $period) + $cycles) * $period}]
+    return [list $step $stop [expr {$samples * $cycles}]]
+}
+
+# hd3 of a tone at the centre
+# returns the hd3, the output amplitude and every saved vector over the record
+proc testbench::hd3 {tag itune frequency amplitude {saves {v(outp) v(outn)}}} {
+    lassign [tone_record $frequency] step stop count
     set table [transient $tag $itune "sin(0 $amplitude $frequency)" $stop $step $saves]
-    set output [tail [differential $table] [expr {$samples * $cycles}]]
-    return [list [meas::hd3 $output $step $frequency] [meas::tone $output $step $frequency] $table]
+    set record {}
+    dict for {name values} $table {
+        dict set record $name [tail $values $count]
+    }
+    set output [differential $record]
+    return [list [meas::hd3 $output $step $frequency] [meas::tone $output $step $frequency] $record]
+}
+
+# passband figures of an ac result: centre (MHz), gain, bandwidth and both rejections
+proc testbench::passband {result} {
+    set freqs [dict get $result freqs]
+    set gains [dict get $result gains]
+    set fc [dict get $result fc]
+    return [list [expr {$fc / 1e6}] [dict get $result gain] [dict get $result fbw] \
+        [meas::rejection $freqs $gains $fc 0.5] [meas::rejection $freqs $gains $fc 2.0]]
 }
 
 # a table for a record, with its comment lines first

@@ -12,11 +12,7 @@ foreach target {3e6 3.5e6 4e6} label {3m0 3m5 4m0} {
     lassign [block::tune $target points] itune cards($label)
     set result [block::ac tuned_$label $cards($label)]
     set fc($label) [dict get $result fc]
-    set freqs [dict get $result freqs]
-    set gains [dict get $result gains]
-    lappend rows [list [expr {$itune * 1e6}] [expr {$fc($label) / 1e6}] [dict get $result gain] \
-        [dict get $result fbw] [meas::rejection $freqs $gains $fc($label) 0.5] \
-        [meas::rejection $freqs $gains $fc($label) 2.0]]
+    lappend rows [list [expr {$itune * 1e6}] {*}[testbench::passband $result]]
     testbench::figure itune_${label}_model_ua [expr {$itune * 1e6}]
 }
 testbench::table passband_model.txt \
