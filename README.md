@@ -26,7 +26,7 @@ The vcm output resistance was measured by the `headroom` bench (`make headroom`,
 
 ## Results
 
-The extracted columns come from `signoff run signoff/ashtune.toml` in the `.ci/run` of revision f7cbaf5 (2026-12-23), at the four corners of the limits file, with the drawn and extracted gyrator core (parallel fingers merged, see Layout) in all three resonator positions. The input cell, the terminations, the followers and the bias tree are schematic (sg13_hv devices with junction areas), with estimated wire loads for the routing between the cores, the MIMs and the other cells. signoff labels these rows "met on the schematic" because their benches hold cells that are not drawn. The schematic column is `signoff sim signoff/ashtune.toml BENCH --corner tt --schematic --samples 0` of the ac, hd3, function and cmfb benches on the same revision. The model column is the Verilog-A model filter at tt: its centres and noise from the `model` bench of the same CI run, the rest from `make twotone` (records `doc/records/passband_model_tt.txt` and `hd3_model_tt.txt`). The limits are the specification's. Gain, bandwidth and rejection are taken at the tuning current that sets the centre (the geometric mean of the −3 dB edges) to 3.0 or 4.0 MHz, which each bench finds itself.
+The extracted columns come from `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 086d5a4 (2026-12-23), at the four corners of the limits file, with the drawn and extracted gyrator core (parallel fingers merged, see Layout) in all three resonator positions. The input cell, the terminations, the followers and the bias tree are schematic (sg13_hv devices with junction areas), with estimated wire loads for the routing between the cores, the MIMs and the other cells. signoff labels these rows "met on the schematic" because their benches hold cells that are not drawn. The schematic column is `signoff sim signoff/ashtune.toml BENCH --corner tt --schematic --samples 0` of the ac, hd3, function and cmfb benches at revision f7cbaf5, whose netlists and figures the later revision keeps. The model column is the Verilog-A model filter at tt: its centres and noise from the `model` bench of the same CI run, the rest from `make twotone` (records `doc/records/passband_model_tt.txt` and `hd3_model_tt.txt`). The limits are the specification's. Gain, bandwidth and rejection are taken at the tuning current that sets the centre (the geometric mean of the −3 dB edges) to 3.0 or 4.0 MHz, which each bench finds itself.
 
 | Figure | Limit | Schematic tt | Extracted tt | ss_hot | ss_cold | ff_cold | Model tt |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The model's centre agrees with the transistors' (extracted core) within 0.47, 0.
 
 The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the same CI run: zero DRC errors, an LVS match of 38 devices and 15 ports, and the resonance of one core with the filter's node capacitance at 32 µA of 6.07, 4.33, 6.15 and 7.96 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). The core covers 9621 µm² (the stretch row `core_area`). Both configurations end in SIGNOFF PASS.
 
-The whole `.ci/run` took 19 min 35 s of wall time on 8 cores from a clean clone with an empty HOME, while one record run of the two-tone bench shared the machine for its first minutes.
+The whole `.ci/run` took 18 min 48 s of wall time on 8 cores from a clean clone with an empty HOME.
 
 The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters.
 

@@ -54,7 +54,7 @@ The lines are the Verilog-A model over 16 currents from 4 to 32 µA and the poin
 
 ## Characteristics
 
-Min and max are the least and greatest value over the four corners, or over the 16 mismatch samples at tt where the row says so, and typ is the value at tt. The table is made by `make datasheet` from the values of `signoff run signoff/ashtune.toml` in the CI run of revision f7cbaf5 on 2026-12-23. Every transistor row was simulated with the drawn and extracted gyrator core in all three resonator positions and the other blocks as schematic (sg13_hv devices with junction areas and estimated wire loads). signoff's own table calls these rows "met on the schematic", because their benches also hold cells that are not drawn. The model rows compare the centre of the model filter with that of the transistors at the same corner.
+Min and max are the least and greatest value over the four corners, or over the 16 mismatch samples at tt where the row says so, and typ is the value at tt. The table is made by `make datasheet` from the values of `signoff run signoff/ashtune.toml` in the CI run of revision 086d5a4 on 2026-12-23. Every transistor row was simulated with the drawn and extracted gyrator core in all three resonator positions and the other blocks as schematic (sg13_hv devices with junction areas and estimated wire loads). signoff's own table calls these rows "met on the schematic", because their benches also hold cells that are not drawn. The model rows compare the centre of the model filter with that of the transistors at the same corner.
 
 | Parameter | Min | Typ | Max | Limit | Unit | From |
 |---|---|---|---|---|---|---|
