@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] testbench.tcl]
 
+testbench::core_figure
+
 set found [testbench::tuned {3e6 4e6} {4e6}]
 
 # tuning ends

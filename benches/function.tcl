@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] testbench.tcl]
 
+testbench::core_figure
+
 set nodes {}
 foreach resonator {1 2 3} {
     foreach node {a b} {

@@ -161,7 +161,7 @@ proc headroom::operate {tag itune devices} {
 
 # small-signal resistance of the vcm pin, a 1 A ac current at 1 kHz into it
 proc headroom::resistance {tag itune} {
-    set body [testbench::sources $itune "dc {vdd}" "dc 0"]\n[testbench::dut]\n[testbench::powered $tag $itune]
+    set body [testbench::sources $itune "dc {vdd}" "dc 0"]\n[testbench::dut]\n[lindex [testbench::powered $tag $itune] 0]
     append body "\nivcm 0 vcm dc 0 ac 1\n.control\nac lin 1 1k 1k\nlet rout = mag(v(vcm))\nprint rout\n.endc\n"
     set values [spice::values [spice::run vcm_$tag $body $testbench::levels]]
     if {![dict exists $values rout] || [dict get $values rout] <= 0.0} {

@@ -37,11 +37,13 @@ proc testbench::dut {} {
 # node voltages 20 us after power-up, as nodesets
 # the gyrator loops make the operating point so stiff that with some mismatch
 # draws ngspice misses it from its own start, so every ac run starts from here
+# with the supply current of the settled filter, without signal, in its own table
 proc testbench::powered {tag itune} {
     variable levels
     set body [sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[dut]
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append body "save allv\ntran 100n 20u 19.8u\nwrdata powered_$tag.txt allv\n.endc\n"
+    append body "save allv i(vmeter)\ntran 100n 20u 19.8u\nwrdata powered_$tag.txt allv\n"
+    append body "wrdata supply_$tag.txt i(vmeter)\n.endc\n"
     spice::run powered_$tag $body $levels
     set table [meas::read_table [file join $::env(SIGNOFF_DIR) powered_$tag.txt]]
     set lines {}
@@ -50,16 +52,27 @@ proc testbench::powered {tag itune} {
             lappend lines ".nodeset v($name)=[lindex $values end]"
         }
     }
-    return [join $lines \n]
+    set supply [dict get [meas::read_table [file join $::env(SIGNOFF_DIR) supply_$tag.txt]] i(vmeter)]
+    return [list [join $lines \n] [lindex $supply end]]
 }
 
-proc testbench::ac {tag itune {noise 0}} {
+# points are frequencies at which the complex response {re im} is taken exactly,
+# since the sweep's grid is 1.2% wide and the phase near centre moves 13 degrees a percent
+proc testbench::ac {tag itune {noise 0} {points {}}} {
     variable levels
-    set body [sources $itune "dc {vdd}" "dc 0 ac 1"]\n[dut]\n[powered $tag $itune]
+    lassign [powered $tag $itune] nodesets supply
+    set body [sources $itune "dc {vdd}" "dc 0 ac 1"]\n[dut]\n$nodesets
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "ac dec 200 300k 30meg\nlet gain = db(v(outp) - v(outn))\nwrdata ac_$tag.txt gain\n"
     if {$noise} {
         append body "noise v(outp,outn) vsig dec 200 300k 30meg\nsetplot noise1\nwrdata noise_$tag.txt inoise_spectrum\n"
+    }
+    set index 0
+    foreach point $points {
+        append body [format "ac lin 1 %.12g %.12g\n" $point $point]
+        append body "let re = real(v(outp) - v(outn))\nlet im = imag(v(outp) - v(outn))\n"
+        append body "wrdata point_${tag}_$index.txt re im\n"
+        incr index
     }
     append body ".endc\n"
     spice::run ac_$tag $body $levels
@@ -67,6 +80,17 @@ proc testbench::ac {tag itune {noise 0}} {
     set result [meas::band [dict get $table frequency] [dict get $table gain]]
     dict set result freqs [dict get $table frequency]
     dict set result gains [dict get $table gain]
+    dict set result supply $supply
+    dict set result points {}
+    set index 0
+    foreach point $points {
+        set response [meas::read_table [file join $::env(SIGNOFF_DIR) point_${tag}_$index.txt]]
+        if {[llength [dict get $response re]] != 1} {
+            error "testbench::ac: the response at $point Hz holds [llength [dict get $response re]] points, not one"
+        }
+        dict set result points $point [list [dict get $response re] [dict get $response im]]
+        incr index
+    }
     if {$noise} {
         set spectrum [meas::read_table [file join $::env(SIGNOFF_DIR) noise_$tag.txt]]
         dict set result noise [meas::noise [dict get $spectrum frequency] \
@@ -99,17 +123,18 @@ proc testbench::search {label target pointsVar measure tolerance} {
     error "no tuning current brings the figure to $target within [expr {100 * $tolerance}]% after $step steps"
 }
 
-proc testbench::centre {noise tag itune} {
-    set result [ac $tag $itune $noise]
+proc testbench::centre {noise exact tag itune} {
+    set result [ac $tag $itune $noise $exact]
     return [list [dict get $result fc] $result]
 }
 
 # tuning current that sets a centre, from the points already swept
+# the result holds the complex response at exactly the target frequency
 proc testbench::tune {target pointsVar {noise 0}} {
     variable tolerance
     upvar $pointsVar points
     set label [format %.0fk [expr {$target / 1e3}]]
-    return [search $label $target points [list testbench::centre $noise] $tolerance]
+    return [search $label $target points [list testbench::centre $noise [list $target]] $tolerance]
 }
 
 # both tuning ends and the currents that set each target centre
@@ -209,4 +234,37 @@ proc testbench::table {name comments columns rows} {
 
 proc testbench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
+}
+
+# which gyrator_core a netlist holds: extracted when its devices carry
+# pre_layout=0, as magic and the finger merge write them, schematic when
+# it instantiates gm_core
+proc testbench::core_netlist {{path {}}} {
+    if {$path eq {}} {
+        set path $::env(SIGNOFF_NETLIST)
+    }
+    if {[catch {open $path} f]} {
+        error "testbench::core_netlist: cannot read \"$path\""
+    }
+    set text [read $f]
+    close $f
+    if {![regexp -nocase {(?:^|\n)\s*\.subckt\s+gyrator_core\s(.*?)\n\s*\.ends} $text -> body]} {
+        error "testbench::core_netlist: \"$path\" defines no gyrator_core"
+    }
+    if {[regexp -nocase {(?:^|\n)\s*x\S*\s[^\n]*\mpre_layout\s*=\s*0} $body]} {
+        return extracted
+    }
+    if {[regexp -nocase {(?:^|\n)\s*x\S*\s[^\n]*\mgm_core\M} $body]} {
+        return schematic
+    }
+    error "testbench::core_netlist: the gyrator_core of \"$path\" is neither extracted nor schematic"
+}
+
+# words for record headers, and the figure core_extracted (1 or 0) that rows and the datasheet read
+proc testbench::core_label {} {
+    return [dict get {extracted "extracted gyrator core" schematic "schematic gyrator core"} [core_netlist]]
+}
+
+proc testbench::core_figure {} {
+    figure core_extracted [expr {[core_netlist] eq "extracted"}]
 }

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::meas {
-    namespace export read_table at band rejection solve phasor tone hd3 im3 noise \
+    namespace export read_table at band rejection solve phasor tone transfer wrap hd3 im3 noise \
         phase_margin settle least largest db window excursion
 
     # Accept an abscissa this far (relative) outside the data, because
@@ -403,6 +403,37 @@ proc ::meas::tone {samples dt f} {
             [string map {phasor: tone:} $result]
     }
     return [expr {hypot([lindex $result 0], [lindex $result 1])}]
+}
+
+# angle in degrees folded into (-180, 180]
+proc ::meas::wrap {degrees} {
+    set degrees [Num $degrees "wrap: degrees"]
+    return [expr {$degrees - 360.0 * ceil(($degrees - 180.0) / 360.0)}]
+}
+
+# gain (dB) and phase (degrees) of a tone against an input amplitude*sin(2 pi f t),
+# the record's first sample taken at time start, so the phase is that of an ac
+# analysis driven by the same source
+proc ::meas::transfer {samples dt f start amplitude} {
+    set start [Num $start "transfer: start"]
+    set amplitude [Num $amplitude "transfer: amplitude"]
+    if {$amplitude <= 0.0} {
+        Fail INPUT "transfer: amplitude must be positive, got $amplitude"
+    }
+    if {[catch {phasor $samples $dt $f} result opts]} {
+        return -code error -errorcode [dict get $opts -errorcode] \
+            [string map {phasor: transfer:} $result]
+    }
+    lassign $result re im
+    set size [expr {hypot($re, $im)}]
+    if {$size == 0.0} {
+        Fail NOTFOUND "transfer: no tone at $f Hz"
+    }
+
+    # back to time zero, then against the sine's own phasor at -90 degrees
+    variable pi
+    set degrees [expr {atan2($im, $re) * 180.0 / $pi - 360.0 * $f * $start + 90.0}]
+    return [list [expr {20.0 * log10($size / $amplitude)}] [wrap $degrees]]
 }
 
 proc ::meas::hd3 {samples dt f0} {

@@ -46,4 +46,25 @@ test tail-2.1 {a record shorter than asked} -body {
     testbench::tail {1 2} 3
 } -returnCodes error -match glob -result {*shorter than 3*}
 
+# netlist of the gyrator core
+
+set netlists [file join $here cases netlist]
+
+test core_netlist-1.1 {a merged extraction and a schematic, in either order of their cells} -body {
+    list [testbench::core_netlist [file join $netlists extracted.spice]] \
+        [testbench::core_netlist [file join $netlists schematic.spice]]
+} -result {extracted schematic}
+
+test core_netlist-2.1 {a gyrator_core of neither kind} -body {
+    testbench::core_netlist [file join $netlists neither.spice]
+} -returnCodes error -match glob -result {*neither extracted nor schematic*}
+
+test core_netlist-2.2 {a netlist without gyrator_core} -body {
+    testbench::core_netlist [file join $here cases rc_table.sp]
+} -returnCodes error -match glob -result {*defines no gyrator_core*}
+
+test core_netlist-2.3 {a missing netlist} -body {
+    testbench::core_netlist [file join $netlists missing.spice]
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests

@@ -391,6 +391,58 @@ test tone-2.4 {a NaN sample} -body {
     meas::tone [lreplace $SIG 5 5 NaN] $DT $F0
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# transfer and wrap
+
+# amplitude * sin(2 pi f (t - delay)) sampled from time start, 20 cycles at 200 samples a cycle
+proc delayed {amplitude f delay start} {
+    set pi 3.14159265358979323846
+    set dt [expr {1.0 / (200 * $f)}]
+    set out {}
+    for {set i 0} {$i < 4000} {incr i} {
+        set t [expr {$start + $i * $dt}]
+        lappend out [expr {$amplitude * sin(2 * $pi * $f * ($t - $delay))}]
+    }
+    return $out
+}
+set FT 3e6
+set DTT [expr {1.0 / (200 * $FT)}]
+
+test transfer-1.1 {a sine delayed by 10 ns at 3 MHz lags 10.8 degrees, 6 dB up} -body {
+    lassign [meas::transfer [delayed 0.2 $FT 10e-9 0.0] $DTT $FT 0.0 0.1] gain phase
+    concat [approx gain $gain 6.0206 1e-3 abs] [approx phase $phase -10.8 1e-6 abs]
+} -result {}
+
+test transfer-1.2 {a record that starts late, one step after 39 cycles, keeps its phase} -body {
+    set start [expr {39.0 / $FT + $DTT}]
+    lassign [meas::transfer [delayed 0.05 $FT -20e-9 $start] $DTT $FT $start 0.1] gain phase
+    concat [approx gain $gain -6.0206 1e-3 abs] [approx phase $phase 21.6 1e-6 abs]
+} -result {}
+
+test transfer-1.3 {a lag past 180 degrees wraps to a lead} -body {
+    lassign [meas::transfer [delayed 0.1 $FT 200e-9 0.0] $DTT $FT 0.0 0.1] gain phase
+    approx phase $phase 144.0 1e-6 abs
+} -result {}
+
+test transfer-2.1 {a record that is not coherent} -body {
+    meas::transfer [lrange [delayed 0.1 $FT 0.0 0.0] 0 3949] $DTT $FT 0.0 0.1
+} -returnCodes error -match glob -result {transfer:*not a whole number*}
+
+test transfer-2.2 {a garbled start time} -body {
+    meas::transfer [delayed 0.1 $FT 0.0 0.0] $DTT $FT 1.0e-6x 0.1
+} -returnCodes error -match glob -result {*not a number*}
+
+test transfer-2.3 {an input of no amplitude} -body {
+    meas::transfer [delayed 0.1 $FT 0.0 0.0] $DTT $FT 0.0 0.0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test wrap-1.1 {angles fold into (-180, 180]} -body {
+    lmap angle {180 -180 181 -181 540 -539.5 10} {meas::wrap $angle}
+} -result {180.0 180.0 -179.0 179.0 180.0 -179.5 10.0}
+
+test wrap-2.1 {a garbled angle} -body {
+    meas::wrap ten
+} -returnCodes error -match glob -result {*not a number*}
+
 # im3
 
 # tones of 1.0 and 0.8 at f1 and f2, products of a at 2 f1 - f2 and b at 2 f2 - f1

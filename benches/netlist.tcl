@@ -1,0 +1,3 @@
+source [file join [file dirname [info script]] testbench.tcl]
+
+testbench::core_figure
