@@ -1,38 +1,8 @@
-source [file join [file dirname [info script]] testbench.tcl]
+source [file join [file dirname [info script]] blocker.tcl]
 
 namespace eval blocking {
-    variable carrier 3.5e6
-    variable amplitude 0.05
-    variable blockers {low 1.75e6 high 7.0e6}
     variable levels {100 150 200 300 400 500}
     variable loss 1.0
-
-    # 8 us after 10 us of settling, whole cycles of 1.75, 3.5 and 7.0 MHz
-    variable step 2e-9
-    variable settle 10e-6
-    variable record 8e-6
-    variable drift 0.01
-}
-
-# carrier amplitude over a record whose two halves agree within drift dB
-proc blocking::carrier {samples step frequency drift} {
-    if {[catch {llength $samples} count]} {
-        error "blocking: the record is not a list"
-    }
-    if {$count % 2} {
-        error "blocking: a record of $count samples has no two equal halves"
-    }
-    set half [expr {$count / 2}]
-    set first [meas::tone [lrange $samples 0 $half-1] $step $frequency]
-    set second [meas::tone [lrange $samples $half end] $step $frequency]
-    if {$first == 0.0} {
-        error "blocking: no carrier at $frequency Hz in the first half of the record"
-    }
-    set moved [meas::db [expr {$second / $first}]]
-    if {abs($moved) > $drift} {
-        error [format "blocking: the carrier moves %.4f dB between the halves of the record, more than %g dB, so the filter has not settled" $moved $drift]
-    }
-    return [meas::tone $samples $step $frequency]
 }
 
 proc blocking::Number {value what} {
@@ -102,54 +72,42 @@ proc blocking::deepest {levels changes} {
     return $found
 }
 
-proc blocking::tone {amplitude frequency {phase sin}} {
-    return "$amplitude*${phase}(2*pi*$frequency*time)"
-}
-
-# carrier at the output, from power-up, over the settled record
-proc blocking::measure {tag itune signal} {
-    variable carrier
-    variable step
-    variable settle
-    variable record
-    variable drift
-    set table [testbench::transient $tag $itune "v = $signal" [expr {$settle + $record}] $step {v(outp) v(outn)}]
-    set count [expr {round($record / $step)}]
-    set output [testbench::tail [testbench::differential $table] $count]
-    return [carrier $output $step $carrier $drift]
-}
-
 proc blocking::main {} {
-    variable carrier
-    variable amplitude
-    variable blockers
     variable levels
     variable loss
+    namespace upvar ::blocker carrier carrier amplitude amplitude blockers blockers
 
-    lassign [dict get [testbench::tuned [list $carrier]] $carrier] itune result
+    lassign [dict get [testbench::tuned [list $carrier]] $carrier] itune
     testbench::figure itune_3m5_ua [expr {$itune * 1e6}]
-    set drive [tone $amplitude $carrier]
+    testbench::core_figure
+    set drive [list $amplitude $carrier]
 
     # carrier alone
-    set reference [measure ref $itune $drive]
-    set gain [meas::db [expr {$reference / $amplitude}]]
+    set reference [blocker::measure reference $itune $drive]
+    set gain [blocker::gain $reference $amplitude]
     testbench::figure gain_3m5_db $gain
-    set notes [list [format "reference gain %+.3f dB at the carrier, itune %.3f uA" $gain [expr {$itune * 1e6}]]]
+    set megahertz [lmap frequency [dict values $blockers] {format %.1f [expr {$frequency / 1e6}]}]
+    set notes [list \
+        [format "change of the gain (dB, negative when compressed) and phase (degrees) of a %g mV peak differential %g MHz carrier under one blocker at %s or %s MHz, %s, %s" \
+            [expr {$amplitude * 1e3}] [expr {$carrier / 1e6}] {*}$megahertz [testbench::core_label] $::env(SIGNOFF_CORNER)] \
+        [format "reference gain %+.3f dB at the carrier, itune %.3f uA" $gain [expr {$itune * 1e6}]]]
 
     # carrier with one blocker
     set changes {}
+    set phases {}
     dict for {name frequency} $blockers {
         foreach level $levels {
-            set signal "$drive + [tone [expr {$level * 1e-3}] $frequency]"
-            set change [meas::db [expr {[measure ${name}_$level $itune $signal] / $reference}]]
+            set tones [concat $drive [expr {$level * 1e-3}] $frequency]
+            lassign [blocker::change $reference [blocker::measure ${name}_$level $itune $tones]] change phase
             testbench::figure desense_${name}_${level}mv_db $change
+            testbench::figure phase_${name}_${level}mv_deg $phase
             dict lappend changes $name $change
+            dict lappend phases $name $phase
         }
     }
 
     # 1 dB point of each blocker
-    dict for {name frequency} $blockers {
-        set megahertz [format %.2f [expr {$frequency / 1e6}]]
+    foreach name [dict keys $blockers] megahertz $megahertz {
         try {
             set onset [onset $levels [dict get $changes $name] $loss]
             testbench::figure desense_1db_${name}_mv $onset
@@ -162,37 +120,25 @@ proc blocking::main {} {
         }
     }
 
-    # phase of each blocker against the carrier at the top level
-    # both blockers are harmonics of the carrier, so products of higher order land on it coherently
-    set top [lindex $levels end]
-    dict for {name frequency} $blockers {
-        set signal "$drive + [tone [expr {$top * 1e-3}] $frequency cos]"
-        set change [meas::db [expr {[measure ${name}_${top}_cos $itune $signal] / $reference}]]
-        set shift [expr {$change - [lindex [dict get $changes $name] end]}]
-        testbench::figure phase_${name}_db $shift
-        lappend notes [format "a %s MHz blocker in cosine phase at %g mV changes the desense by %+.3f dB" \
-            [format %.2f [expr {$frequency / 1e6}]] $top $shift]
-    }
-
     # record table
-    set lines {}
     foreach note $notes {
         puts "# $note"
-        lappend lines "# $note"
     }
-    lappend lines "level_mv [join [lmap name [dict keys $blockers] {string cat desense_ $name _db}]]"
+    set columns {level_mv}
+    foreach name [dict keys $blockers] {
+        lappend columns desense_${name}_db phase_${name}_deg
+    }
+    set rows {}
     set index 0
     foreach level $levels {
         set row [list $level]
         foreach name [dict keys $blockers] {
-            lappend row [format %.4f [lindex [dict get $changes $name] $index]]
+            lappend row [lindex [dict get $changes $name] $index] [lindex [dict get $phases $name] $index]
         }
-        lappend lines [join $row " "]
+        lappend rows $row
         incr index
     }
-    set f [open [file join $::env(SIGNOFF_DIR) blocking.txt] w]
-    puts $f [join $lines \n]
-    close $f
+    testbench::table blocking.txt $notes $columns $rows
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -92,15 +92,30 @@ set title "IM3 of two tones at 3.45 and 3.55 MHz (model)"
 plot for [corner in corners] records."im3_model_".corner.".txt" using 1:2 with linespoints \
     pointtype 7 title corner
 
-# blocker desense of a 50 mV carrier at 3.5 MHz
+# gain and phase change of a 50 mV carrier at 3.5 MHz under one blocker, tt and ff_cold
 set output "doc/blocking.png"
+set terminal pngcairo size 900,420 font "DejaVu Sans,10" linewidth 1.5 noenhanced
 unset logscale x
 set xrange [0:550]
 set xtics autofreq
-set yrange [*:0.5]
 set xlabel "blocker level (mV peak, differential)"
+set key bottom left
+set multiplot layout 1,2 title "One blocker on a 3.5 MHz carrier (transistors)"
+set yrange [*:0.5]
 set ylabel "change of carrier gain (dB)"
-set title "Desense by one blocker, tuned to 3.5 MHz, tt (transistors, extracted core)"
-plot records."blocking.txt" using 1:2 with linespoints pointtype 7 title "blocker at 1.75 MHz", \
-    records."blocking.txt" using 1:3 with linespoints pointtype 5 title "blocker at 7.0 MHz", \
+set title "gain"
+plot for [corner in "tt ff_cold"] records."blocking_".corner.".txt" using 1:2 with linespoints \
+        pointtype 7 title corner." 1.8 MHz", \
+    for [corner in "tt ff_cold"] records."blocking_".corner.".txt" using 1:4 with linespoints \
+        pointtype 5 title corner." 6.9 MHz", \
     -1 with lines dashtype 2 linecolor "gray" title "-1 dB"
+set yrange [*:*]
+set ylabel "change of carrier phase (degrees)"
+set title "phase"
+plot for [corner in "tt ff_cold"] records."blocking_".corner.".txt" using 1:3 with linespoints \
+        pointtype 7 title corner." 1.8 MHz", \
+    for [corner in "tt ff_cold"] records."blocking_".corner.".txt" using 1:5 with linespoints \
+        pointtype 5 title corner." 6.9 MHz", \
+    -10 with lines dashtype 2 linecolor "gray" title "-10 deg", \
+    10 with lines dashtype 2 linecolor "gray" notitle
+unset multiplot

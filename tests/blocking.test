@@ -5,16 +5,24 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches blocking.tcl]
 
-# count samples at 2 ns of a 3.5 MHz carrier, a 1.75 MHz blocker and an envelope
-proc record {carrier blocker growth count} {
+# times and samples at 5 ns over 22 us of a 3.5 MHz carrier, a blocker and an envelope
+proc record {carrier blocker growth {frequency 1.8e6}} {
+    set times {}
     set samples {}
-    for {set i 0} {$i < $count} {incr i} {
-        set t [expr {$i * 2e-9}]
-        set envelope [expr {1.0 + $growth * $i / $count}]
+    for {set i 0} {$i <= 4400} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set envelope [expr {1.0 + $growth * $i / 4400.0}]
+        lappend times $t
         lappend samples [expr {$envelope * $carrier * sin(2 * 3.14159265358979 * 3.5e6 * $t + 0.3)
-            + $blocker * sin(2 * 3.14159265358979 * 1.75e6 * $t)}]
+            + $blocker * sin(2 * 3.14159265358979 * $frequency * $t)}]
     }
-    return $samples
+    return [list $times $samples]
+}
+
+proc carrier {record {frequency 1.8e6}} {
+    lassign $record times samples
+    lassign [blocker::phasor $times $samples 5e-9 3.5e6 [list 3.5e6 $frequency]] real imaginary
+    return [expr {hypot($real, $imaginary)}]
 }
 
 proc level {value} {
@@ -80,23 +88,24 @@ test deepest-2.1 {a list that does not parse} -body {
 } -returnCodes error -match glob -result {*changes is not a list*}
 
 test carrier-1.1 {amplitude of the carrier beside a blocker} -body {
-    format %.6f [blocking::carrier [record 0.05 0.5 0 4000] 2e-9 3.5e6 0.01]
+    format %.6f [carrier [record 0.05 0.5 0]]
 } -result 0.050000
 
-test carrier-2.1 {a carrier still growing by 1% over the record} -body {
-    blocking::carrier [record 0.05 0.5 0.01 4000] 2e-9 3.5e6 0.01
+test carrier-2.1 {a carrier still growing by 5% over the record} -body {
+    carrier [record 0.05 0.5 0.05]
 } -returnCodes error -match glob -result {*has not settled*}
 
-test carrier-2.2 {a record of odd length} -body {
-    blocking::carrier [record 0.05 0.5 0 3999] 2e-9 3.5e6 0.01
-} -returnCodes error -match glob -result {*3999 samples has no two equal halves*}
+test carrier-2.2 {a record two samples short of its second window} -body {
+    lassign [record 0.05 0.5 0] times samples
+    carrier [list [lrange $times 0 end-2] [lrange $samples 0 end-2]]
+} -returnCodes error -match glob -result {*holds 1999 samples from 1.2e-05 to 2.2e-05 s, not 2000*}
 
-test carrier-2.3 {a half that holds no whole number of blocker cycles} -body {
-    blocking::carrier [record 0.05 0.5 0 3000] 2e-9 3.5e6 0.01
+test carrier-2.3 {a window that holds no whole number of blocker cycles} -body {
+    carrier [record 0.05 0.5 0 1.75e6] 1.75e6
 } -returnCodes error -match glob -result {*not a whole number*}
 
 test carrier-2.4 {a silent output} -body {
-    blocking::carrier [record 0.0 0.0 0 4000] 2e-9 3.5e6 0.01
-} -returnCodes error -match glob -result {*no carrier*}
+    carrier [record 0.0 0.0 0]
+} -returnCodes error -match glob -result {*no tone*}
 
 cleanupTests
