@@ -10,8 +10,17 @@ proc characteristics::Read {path} {
     return $text
 }
 
-# rows of a limits file in file order, each a dict of name about min max unit stretch
-proc characteristics::limits {path} {
+# rows of limits and configuration files in file order, each a dict of
+# name about figure min max unit stretch and corners
+proc characteristics::limits {paths} {
+    set rows {}
+    foreach path $paths {
+        lappend rows {*}[Rows $path]
+    }
+    return $rows
+}
+
+proc characteristics::Rows {path} {
     set rows {}
     set row {}
     foreach line [split [Read $path] \n] {
@@ -22,7 +31,7 @@ proc characteristics::limits {path} {
             }
             set row {}
             if {$line eq "\[\[spec\]\]"} {
-                set row [dict create stretch 0]
+                set row [dict create stretch 0 unit "" corners {}]
             }
             continue
         }
@@ -30,7 +39,7 @@ proc characteristics::limits {path} {
             continue
         }
         switch -- $key {
-            name - about - unit {
+            name - about - unit - figure {
                 if {![regexp {^"(.*)"$} $value -> text]} {
                     error "characteristics: $key is not a string in \"$line\""
                 }
@@ -45,13 +54,19 @@ proc characteristics::limits {path} {
             stretch {
                 dict set row stretch [expr {$value eq "true"}]
             }
+            corners {
+                if {![regexp {^\[(.*)\]$} $value -> inside]} {
+                    error "characteristics: corners is not a list in \"$line\""
+                }
+                dict set row corners [regexp -all -inline {[^\s",]+} $inside]
+            }
         }
     }
     if {[dict size $row]} {
         lappend rows $row
     }
     foreach row $rows {
-        foreach key {name about unit} {
+        foreach key {name about figure} {
             if {![dict exists $row $key]} {
                 error "characteristics: a row of \"$path\" has no $key"
             }
@@ -88,7 +103,6 @@ proc characteristics::Number {value} {
 }
 
 proc characteristics::Limit {row} {
-    set unit [dict get $row unit]
     if {[dict exists $row min] && [dict exists $row max]} {
         return "[Number [dict get $row min]] to [Number [dict get $row max]]"
     } elseif {[dict exists $row min]} {
@@ -99,38 +113,86 @@ proc characteristics::Limit {row} {
     return "none"
 }
 
-# one table line a row: least, typical (tt) and greatest over the corners or the samples
+# a row whose figure is BENCH.core_extracted says which netlist that bench ran
+proc characteristics::Netlists {limits values} {
+    set netlists {}
+    foreach row $limits {
+        if {![regexp {^(\w+)\.core_extracted$} [dict get $row figure] -> bench]} {
+            continue
+        }
+        set name [dict get $row name]
+        if {![dict exists $values $name]} {
+            error "characteristics: the values hold no $name, so the netlist of bench $bench is unknown"
+        }
+        set flags [lsort -unique [lmap entry [dict get $values $name] {expr {[lindex $entry 1] == 1.0}}]]
+        if {[llength $flags] != 1} {
+            error "characteristics: bench $bench ran the extracted core at some corners and the schematic at others"
+        }
+        dict set netlists $bench [expr {$flags ? "transistors, extracted core" : "transistors, schematic"}]
+    }
+    return $netlists
+}
+
+proc characteristics::Source {row netlists} {
+    set about [dict get $row about]
+    if {![regexp {^(.*) \((transistors|model|layout)\)$} $about -> about kind]} {
+        error "characteristics: \"$about\" does not end with (transistors), (model) or (layout)"
+    }
+    if {$kind ne "transistors"} {
+        return [list $about $kind]
+    }
+    set bench [lindex [split [dict get $row figure] .] 0]
+    if {![dict exists $netlists $bench]} {
+        error "characteristics: no row says which netlist bench $bench ran"
+    }
+    return [list $about [dict get $netlists $bench]]
+}
+
+# one table line a row: least, typical (tt) and greatest over the corners or the
+# samples, or only the value at the corners a row is judged at
 proc characteristics::table {limits values} {
+    set netlists [Netlists $limits $values]
     set lines [list \
         "| Parameter | Min | Typ | Max | Limit | Unit | From |" \
         "|---|---|---|---|---|---|---|"]
     foreach row $limits {
-        set about [dict get $row about]
-        set source "transistors, extracted core"
-        if {[regexp {^(.*) \((transistors|model|layout)\)$} $about -> about kind]} {
-            set source [dict get {transistors "transistors, extracted core" model model layout layout} $kind]
+        if {[string match *.core_extracted [dict get $row figure]]} {
+            continue
         }
+        lassign [Source $row $netlists] about source
         if {[dict get $row stretch]} {
             append about " (stretch)"
         }
         set name [dict get $row name]
+        set unit [dict get $row unit]
         if {![dict exists $values $name]} {
-            lappend lines "| $about | not measured | | | [Limit $row] | [dict get $row unit] | $source |"
+            lappend lines "| $about | not measured | | | [Limit $row] | $unit | $source |"
             continue
         }
-        set numbers [lmap entry [dict get $values $name] {lindex $entry 1}]
+        set entries [dict get $values $name]
+        set corners [dict get $row corners]
+        if {[llength $corners] == 1} {
+            set found [lsearch -inline -index 0 $entries [lindex $corners 0]]
+            if {$found eq {}} {
+                error "characteristics: $name has no value at [lindex $corners 0]"
+            }
+            lappend lines [format "| %s, %s only | | %s | | %s | %s | %s |" $about [lindex $corners 0] \
+                [Number [lindex $found 1]] [Limit $row] $unit $source]
+            continue
+        }
+        set numbers [lmap entry $entries {lindex $entry 1}]
         set typical ""
-        foreach entry [dict get $values $name] {
+        foreach entry $entries {
             if {[lindex $entry 0] eq "tt"} {
                 set typical [Number [lindex $entry 1]]
             }
         }
-        if {[string match "*sample*" [lindex [dict get $values $name] 0 0]]} {
+        if {[string match "*sample*" [lindex $entries 0 0]]} {
             set typical "[llength $numbers] samples"
         }
         lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $about \
             [Number [tcl::mathfunc::min {*}$numbers]] $typical [Number [tcl::mathfunc::max {*}$numbers]] \
-            [Limit $row] [dict get $row unit] $source]
+            [Limit $row] $unit $source]
     }
     return [join $lines \n]
 }
@@ -155,11 +217,11 @@ proc characteristics::fill {source limits values} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh doc/characteristics.tcl SOURCE LIMITS VALUES OUTPUT"
+    if {[llength $argv] < 4} {
+        puts stderr "usage: tclsh doc/characteristics.tcl SOURCE VALUES OUTPUT LIMITS..."
         exit 2
     }
-    lassign $argv source limits values output
+    set limits [lassign $argv source values output]
     if {[catch {characteristics::fill $source $limits $values} text]} {
         puts stderr $text
         exit 1

@@ -35,3 +35,12 @@ figure = "model.dynamic_range_db"
 min = 54.0
 unit = "dB"
 stretch = true
+
+[[spec]]
+name = "power"
+about = "supply power (transistors)"
+figure = "hd3.power_mw"
+max = 6.0
+unit = "mW"
+corners = ["tt"]
+reason = "stated at the typical corner"
