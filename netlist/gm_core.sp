@@ -5,7 +5,7 @@ xtail tail vbp vdd vdd sg13_hv_pmos w={n*40u} l=1u ng={n*8}
 xtailc s vbpc tail vdd sg13_hv_pmos w={n*40u} l=0.5u ng={n*8}
 
 * input pair, body on the common source
-* 2u/0.5u: moderate inversion, gm ratio 2.3 from 4 to 32 uA over corners
+* 2u/0.5u: moderate inversion, gm ratio 2.9 to 3.0 from 4 to 32 uA over corners
 xinp dn inp s s sg13_hv_pmos w={n*2u} l=0.5u ng={n*2}
 xinn dp inn s s sg13_hv_pmos w={n*2u} l=0.5u ng={n*2}
 

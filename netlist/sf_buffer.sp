@@ -1,7 +1,7 @@
 .subckt sf_buffer vdd vss inp inn outp outn vbp
 
 * current sources
-xbiasp outp vbp vdd vdd sg13_hv_pmos w=120u l=1u ng=24 $ 3 tail units: 25 MHz or more into 2 pF at 4.5 uA
+xbiasp outp vbp vdd vdd sg13_hv_pmos w=120u l=1u ng=24 $ 3 tail units: 31 MHz or more into 2 pF where tuned to 3.0 MHz
 xbiasn outn vbp vdd vdd sg13_hv_pmos w=120u l=1u ng=24
 
 * followers, body on source
