@@ -5,11 +5,24 @@ namespace eval block {
     variable flat 10e3
     variable band {3e6 4e6}
     variable noise {10e3 3.5e6}
-    variable levels {0.1 0.2}
-    variable frequency 1e6
-    variable follower_levels {0.4 0.8}
-    variable follower_frequency 25e3
     variable filter [file join $testbench::root model filter.sp]
+
+    # fitted range of each block's odd terms, peak differential input in volts,
+    # swept in 80 steps each side; gm and g3 come from the inner quarter
+    variable ranges {cell6 0.4 cell2 0.4 cell1 0.4 follower 0.8}
+    variable points 80
+    variable inner 0.25
+
+    # differential inputs of the blocks in the model filter, each a p and n node
+    variable inputs {
+        cell2 {in}
+        cell6 {xdut.a1 xdut.a2 xdut.a3 xdut.b1 xdut.b2 xdut.b3}
+        cell1 {xdut.a1 xdut.a3}
+        follower {xdut.a3}
+    }
+
+    # odd-term fits of every card made, by deck name
+    variable fits {}
 }
 
 # bias tree at the tuning current, with a buffered copy of vcm
@@ -23,14 +36,22 @@ proc block::supply {itune} {
         "ecm cmi 0 vcm 0 1"] \n]
 }
 
+# differential drive about vcm, swept by vdrive, with the ac or transient terms on vinp and vinn
+proc block::drive {input} {
+    lassign $input p n
+    return [join [list \
+        "vdrive drive 0 dc 0" \
+        "edrivep drivep cmi drive 0 0.5" \
+        "edriven driven cmi drive 0 -0.5" \
+        "vinp inp drivep dc 0 $p" \
+        "vinn inn driven dc 0 $n"] \n]
+}
+
 # one gm_core with its outputs held at vcm and nothing else on them
 # its dda senses a copy of the outputs through its own sources, so that
 # the dda's gate admittance is read apart from the cell's
 proc block::cell {itune size input} {
-    lassign $input p n
-    return [supply $itune]\n[join [list \
-        "vinp inp cmi dc 0 $p" \
-        "vinn inn cmi dc 0 $n" \
+    return [supply $itune]\n[drive $input]\n[join [list \
         "xcell vdd 0 inp inn outp outn cmc vbp vbpc vbpd vbnc gm_core n=$size" \
         "vholdp outp cmi dc 0" \
         "vholdn outn cmi dc 0" \
@@ -43,10 +64,7 @@ proc block::cell {itune size input} {
 
 # the follower pair into its 2 pF sampling load
 proc block::follower {itune input} {
-    lassign $input p n
-    return [supply $itune]\n[join [list \
-        "vinp inp cmi dc 0 $p" \
-        "vinn inn cmi dc 0 $n" \
+    return [supply $itune]\n[drive $input]\n[join [list \
         "xbuffer vdd 0 inp inn outp outn vbp sf_buffer" \
         "xloadp outp 0 cap_cmim w=36.4u l=36.4u" \
         "xloadn outn 0 cap_cmim w=36.4u l=36.4u" \
@@ -146,54 +164,50 @@ proc block::follower_terms {tag itune} {
         vcm [dict get $values level]]
 }
 
-# odd terms from the third harmonic at two levels, coherent record after 5 cycles
-proc block::odd_terms {tag circuit probe levels frequency} {
-    set samples 200
-    set cycles 10
-    set period [expr {1.0 / $frequency}]
-    set step [expr {$period / $samples}]
-    set stop [expr {($cycles + 5) * $period}]
-    set thirds {}
-    foreach level $levels {
-        set name ${tag}_[format %.0fm [expr {$level * 1e3}]]
-        set half [expr {0.5 * $level}]
-        set body [{*}$circuit [list "sin(0 $half $frequency)" "sin(0 -$half $frequency)"]]
-        append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-        append body [format "tran %.15g %.15g 0 %.15g\n" $step $stop [expr {$step / 4.0}]]
-        append body "let response = $probe\nlinearize response\nwrdata $name.txt response\n.endc\n"
-        spice::run $name $body
-        set record [testbench::tail [dict get [Table $name] response] [expr {$samples * $cycles}]]
-        lappend thirds [lindex [model::third $record $step $frequency] 1]
-    }
-    return [model::odd_terms $levels $thirds]
+# odd terms from a dc sweep of the differential input over +/- range
+# reltol is tightened for the sweep because at 1e-4 newton stops with steps of
+# about 3e-10 A in the current, a few percent of the cubic of a cell at ss_hot
+proc block::odd_terms {name circuit probe range} {
+    variable points
+    variable inner
+    variable fits
+    set body [{*}$circuit {{} {}}]
+    append body "\n.control\noption reltol=1e-6\nset wr_singlescale\nset wr_vecnames\n"
+    append body [format "dc vdrive %.12g %.12g %.12g\n" -$range $range [expr {$range / $points}]]
+    append body "let response = $probe\nwrdata $name.txt response\n.endc\n"
+    spice::run $name $body
+    set table [Table $name]
+    set fit [model::odd_fit [dict get $table v-sweep] [dict get $table response] $range \
+        [expr {$inner * $range}]]
+    dict set fits $name $fit
+    return [lmap key {c3 c5 c7} {dict get $fit $key}]
 }
 
 # model cards of every cell at one tuning current
 # with linear, the odd terms are left at zero, since only the centre is wanted
 proc block::cards {tag itune {linear 1}} {
     variable sizes
-    variable levels
-    variable frequency
-    variable follower_levels
-    variable follower_frequency
+    variable ranges
     set cards {}
     foreach size $sizes {
         lassign [cell_terms $tag $itune $size] terms dda
         if {!$linear} {
-            lassign [odd_terms cell${size}_$tag [list block::cell $itune $size] \
-                "i(vholdp) - i(vholdn)" $levels $frequency] g3 g5
+            lassign [odd_terms cell${size}_${tag}_dc [list block::cell $itune $size] \
+                "i(vholdp) - i(vholdn)" [dict get $ranges cell$size]] g3 g5 g7
             dict set terms g3 $g3
             dict set terms g5 $g5
+            dict set terms g7 $g7
         }
         lappend cards [model::card cell$size gm_cell $terms]
         set vcm [dict get $terms vcm]
     }
     set terms [follower_terms $tag $itune]
     if {!$linear} {
-        lassign [odd_terms follower_$tag [list block::follower $itune] "v(outp) - v(outn)" \
-            $follower_levels $follower_frequency] a3 a5
+        lassign [odd_terms follower_${tag}_dc [list block::follower $itune] "v(outp) - v(outn)" \
+            [dict get $ranges follower]] a3 a5 a7
         dict set terms a3 $a3
         dict set terms a5 $a5
+        dict set terms a7 $a7
     }
     lappend cards [model::card follower buffer $terms]
     lappend cards [format ".param cdda=%.8g vcmlevel=%.8g" $dda $vcm]
@@ -237,24 +251,65 @@ proc block::ac {tag cards {noise 0}} {
     return $result
 }
 
-# differential output of the model filter on a uniform grid
+# differential output of the model filter on a uniform grid, and the largest
+# differential swing at the input of each block over the whole run
 proc block::transient {tag cards signal stop step} {
     variable filter
+    variable inputs
     set name model_tran_$tag
     set body [filter $cards $signal]
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body [format "tran %.15g %.15g 0 %.15g\n" $step $stop [expr {$step / 4.0}]]
+    set nodes [lsort -unique [concat {*}[dict values $inputs]]]
+    set keys {}
+    foreach node $nodes {
+        set key swing_[string map {. _} $node]
+        append body "let $key = vecmax(abs(v(${node}p) - v(${node}n)))\nprint $key\n"
+        lappend keys $key
+    }
     append body "let output = v(outp) - v(outn)\nlinearize output\nwrdata $name.txt output\n.endc\n"
-    spice::run $name $body [list $filter]
-    return [dict get [Table $name] output]
+    set values [Values $name [spice::run $name $body [list $filter]] $keys]
+    set swings {}
+    dict for {block list} $inputs {
+        dict set swings $block [tcl::mathfunc::max {*}[lmap node $list {
+            dict get $values swing_[string map {. _} $node]
+        }]]
+    }
+    return [list [dict get [Table $name] output] $swings]
+}
+
+# share of its fitted range that the busiest block used
+proc block::reach {swings} {
+    variable ranges
+    return [lindex [model::reach $swings $ranges] 1]
 }
 
 # hd3 of the model filter at one input level at its centre, on the testbench's record
-# returns the hd3 and the output amplitude
+# returns the hd3, the output amplitude and the blocks' swings
 proc block::hd3 {tag cards fc level} {
     lassign [testbench::tone_record $fc] step stop count
-    set output [testbench::tail [transient hd3_$tag $cards "sin(0 $level $fc)" $stop $step] $count]
-    return [list [meas::hd3 $output $step $fc] [meas::tone $output $step $fc]]
+    lassign [transient hd3_$tag $cards "sin(0 $level $fc)" $stop $step] output swings
+    set output [testbench::tail $output $count]
+    return [list [meas::hd3 $output $step $fc] [meas::tone $output $step $fc] $swings]
+}
+
+# two tones of level peak each after settle seconds, then a coherent record of
+# periods periods of their common grid, half their spacing, at 2000 samples a period
+# returns the record, its time step and the blocks' swings
+proc block::tones {tag cards f1 f2 level settle periods} {
+    set grid [expr {0.5 * abs($f2 - $f1)}]
+    foreach f [list $f1 $f2] {
+        if {abs($f / $grid - round($f / $grid)) > 1e-6 * $f / $grid} {
+            error "block::tones: $f Hz is not a multiple of the grid of $grid Hz"
+        }
+    }
+    set step [expr {1.0 / (2000 * $grid)}]
+    set count [expr {2000 * $periods}]
+    set stop [expr {(ceil($settle / $step) + $count) * $step}]
+    set signal [format "v = %.10g * (sin(2 * pi * %.10g * time) + sin(2 * pi * %.10g * time))" \
+        $level $f1 $f2]
+    lassign [transient $tag $cards $signal $stop $step] output swings
+    return [list [testbench::tail $output $count] $step $swings]
 }
 
 # centre of the model at one tuning current, for the search
@@ -272,15 +327,14 @@ proc block::tune {target pointsVar} {
     return [list $itune [cards tuned_$label $itune 0]]
 }
 
-# hd3 and output amplitude from 50 mV up in quarter octaves
-# the scan ends at 400 mV, the highest level at which the transistors are
-# recorded beside the model, because higher up the model's polynomial folds back
+# hd3, output amplitude and reach from 50 mV up in quarter octaves to 400 mV,
+# the highest level at which the transistors are recorded beside the model
 proc block::scan {tag cards fc} {
     set rows {}
     for {set step 0} {$step <= 12} {incr step} {
         set level [expr {0.05 * 2.0 ** ($step / 4.0)}]
-        lassign [hd3 ${tag}_[format %.0fm [expr {$level * 1e3}]] $cards $fc $level] hd3 output
-        lappend rows [list $level $hd3 $output]
+        lassign [hd3 ${tag}_[format %.0fm [expr {$level * 1e3}]] $cards $fc $level] hd3 output swings
+        lappend rows [list $level $hd3 $output [reach $swings]]
     }
     return $rows
 }

@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] blocks.tcl]
 
 set columns {itune_ua fc_mhz gain_db fbw_pct rej_low_db rej_high_db}
 set corner $env(SIGNOFF_CORNER)
+testbench::core_figure
 
 # model over the tuning range, 16 currents spaced evenly in log
 set rows {}
@@ -20,7 +21,7 @@ foreach itune {4e-6 32e-6} label {4u 32u} {
     testbench::figure fc_${label}_transistors_mhz [expr {[dict get $result fc] / 1e6}]
 }
 testbench::table sweep_transistors.txt \
-    [list "tuning ends of ashtune, transistors, extracted gyrator core, $corner"] $columns $ends
+    [list "tuning ends of ashtune, transistors, [testbench::core_label], $corner"] $columns $ends
 
 testbench::figure fc_4u_model_mhz [lindex $rows 0 1]
 testbench::figure fc_32u_model_mhz [lindex $rows end 1]

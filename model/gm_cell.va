@@ -9,6 +9,7 @@ module gm_cell(inp, inn, outp, outn);
     parameter real gm = 250e-6 from (0:inf);
     parameter real g3 = 0.0;
     parameter real g5 = 0.0;
+    parameter real g7 = 0.0;
 
     // excess phase as a transcapacitance, cm = -im(y21)/w
     parameter real cm = 0.0;
@@ -27,7 +28,7 @@ module gm_cell(inp, inn, outp, outn);
 
     analog begin
         vin = V(inp, inn);
-        iout = gm * vin + g3 * pow(vin, 3) - cm * ddt(vin) + g5 * pow(vin, 5);
+        iout = gm * vin + g3 * pow(vin, 3) + g5 * pow(vin, 5) + g7 * pow(vin, 7) - cm * ddt(vin);
 
         // half the differential current leaves each output
         I(outp) <+ -0.5 * iout;
