@@ -1,6 +1,5 @@
 namespace eval collect {
     variable command "make responses"
-    variable source "transistors, extracted gyrator core"
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -117,6 +116,24 @@ proc collect::same_grid {reference table path} {
     }
 }
 
+# one label for the netlist of every table, from their "# core_extracted 0|1" lines
+proc collect::netlist {tables paths} {
+    set flags {}
+    dict for {corner kinds} $tables {
+        dict for {kind table} $kinds {
+            set path [dict get $paths $corner $kind]
+            if {![dict exists $table notes core_extracted] || [dict get $table notes core_extracted] ni {0.0 1.0}} {
+                error "$path: no \"# core_extracted 0|1\" line"
+            }
+            dict set flags [dict get $table notes core_extracted] $path
+        }
+    }
+    if {[dict size $flags] != 1} {
+        error "[dict get $flags 1.0] ran the extracted core and [dict get $flags 0.0] the schematic"
+    }
+    return [expr {[dict keys $flags] == 1.0 ? "transistors, extracted gyrator core" : "transistors, schematic gyrator core"}]
+}
+
 proc collect::listed {label values format} {
     set words [list # $label]
     foreach value $values {
@@ -146,7 +163,6 @@ proc collect::record {sentence notes names frequencies columns format} {
 # folders is a list of corner -> folder holding response.txt and noise.txt,
 # tt first; returns a dict of record file name -> lines
 proc collect::records {folders} {
-    variable source
     if {[lindex $folders 0] ne "tt"} {
         error "the first corner must be tt, got \"[lindex $folders 0]\""
     }
@@ -165,6 +181,7 @@ proc collect::records {folders} {
         error "a corner is given twice"
     }
     set reference [dict get $tables tt response]
+    set source [netlist $tables $paths]
 
     # every curve at tt
     set path [dict get $paths tt response]

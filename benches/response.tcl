@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] testbench.tcl]
 
 namespace eval response {
     variable corner $::env(SIGNOFF_CORNER)
+    variable extracted [expr {[testbench::core_netlist] eq "extracted"}]
 
     # column label, key in the tuned dict
     variable curves {
@@ -18,6 +19,7 @@ proc response::listed {label values format} {
     return [join [list $label {*}[lmap value $values {format $format $value}]] " "]
 }
 
+testbench::core_figure
 set found [testbench::tuned {3e6 3.5e6 4e6} {4e6}]
 
 # gain curves, one column per current
@@ -44,7 +46,8 @@ foreach frequency $freqs {
     incr row
 }
 testbench::table response.txt [list \
-    "differential gain (dB) of ashtune, transistors, extracted gyrator core, $response::corner" \
+    "differential gain (dB) of ashtune, transistors, [testbench::core_label], $response::corner" \
+    [response::listed core_extracted [list $response::extracted] %d] \
     [response::listed itune_ua $currents %.4f] \
     [response::listed fc_mhz $centres %.5f]] $header $rows
 
@@ -53,7 +56,8 @@ lassign [dict get $found 4e6] itune result
 set frequencies [dict get $result noise_freqs]
 set density [dict get $result noise_density]
 testbench::table noise.txt [list \
-    "input-referred noise density (nV/sqrt(Hz)) of ashtune tuned to 4.0 MHz, with the bench's 1 kohm sources, transistors, extracted gyrator core, $response::corner" \
+    "input-referred noise density (nV/sqrt(Hz)) of ashtune tuned to 4.0 MHz, with the bench's 1 kohm sources, transistors, [testbench::core_label], $response::corner" \
+    [response::listed core_extracted [list $response::extracted] %d] \
     [response::listed itune_ua [list [expr {$itune * 1e6}]] %.4f] \
     [response::listed fc_mhz [list [expr {[dict get $result fc] / 1e6}]] %.5f] \
     [response::listed band_mhz [list [expr {[dict get $result flo] / 1e6}] [expr {[dict get $result fhi] / 1e6}]] %.5f] \

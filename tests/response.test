@@ -74,11 +74,11 @@ test collect-1.5 {columns follow the order of the corners after tt} -body {
 
 test collect-2.1 {a token that is not a number} -body {
     collect::records [folders tt ss_hot:garbled]
-} -returnCodes error -match glob -result {*garbled*response.txt line 6: "-3O.0000" is not a number}
+} -returnCodes error -match glob -result {*garbled*response.txt line 7: "-3O.0000" is not a number}
 
 test collect-2.2 {a row with a column missing} -body {
     collect::records [folders tt ss_hot:short_row]
-} -returnCodes error -match glob -result {*line 6: 5 columns, expected 6}
+} -returnCodes error -match glob -result {*line 7: 5 columns, expected 6}
 
 test collect-2.3 {no line of currents} -body {
     collect::records [folders tt ss_hot:no_itune]
@@ -136,5 +136,17 @@ test collect-3.2 {a garbled corner exits 1 and writes nothing} -setup {
 } -cleanup {
     removeDirectory collect_bad
 } -result {1 CHILDSTATUS 1 {}}
+
+test collect-1.6 {every table from a schematic run gives the schematic label} -body {
+    lindex [dict get [collect::records [folders tt:tt_schematic ss_hot:schematic]] noise_4m0.txt] 0
+} -result {# input-referred noise density (nV/sqrt(Hz)) of ashtune tuned to 4.0 MHz at each corner, with the bench's 1 kohm sources, noise_uvrms integrated from flo to fhi, transistors, schematic gyrator core}
+
+test collect-2.12 {a table that does not say which netlist it ran} -body {
+    collect::records [folders tt ss_hot:no_netlist]
+} -returnCodes error -match glob -result {*no_netlist*: no "# core_extracted 0|1" line}
+
+test collect-2.13 {a schematic corner beside an extracted tt} -body {
+    collect::records [folders tt ss_hot:schematic]
+} -returnCodes error -match glob -result {*ran the extracted core and *schematic* the schematic}
 
 cleanupTests
