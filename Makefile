@@ -1,14 +1,14 @@
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac hd3 function cmfb
+BENCHES := ac hd3 blocker function cmfb model
 
 .PHONY: all table test tcltest signoff gm_block headroom crossings layout extract picture model \
-	sweep twotone responses blocking datasheet clean
+	sweep twotone responses blocking mismatch datasheet clean
 
 all: table
 
 # every bench once at the typical corner, then the table signoff leaves
-table:
+table: extract model
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim signoff/ashtune.toml $$bench --corner tt || exit 1; \
 	done
@@ -108,6 +108,7 @@ twotone: extract model
 			$(call record,$$run/$$table.txt,twotone,doc/records/$${table}_$$corner.txt) || exit 1; \
 		done; \
 	done
+	$(call record,build/runs/twotone.tt/spec/twotone/tt/im3_transistors.txt,twotone,doc/records/im3_transistors_tt.txt)
 
 # gain curves and noise density of the datasheet
 responses: extract
@@ -115,29 +116,48 @@ responses: extract
 	tclsh benches/collect_response.tcl doc/records \
 		$(foreach corner,$(RECORD_CORNERS),$(corner)=build/runs/response.$(corner)/spec/response/$(corner))
 
-# desense of the 3.5 MHz carrier by one blocker at 0.5x and 2x centre, transistors at tt
-BLOCKING_TABLE := build/runs/blocking/spec/blocking/tt/blocking.txt
+# desense and phase change of the 3.5 MHz carrier by one blocker at 1.8 or 6.9 MHz, transistors at tt and ff_cold
+BLOCKING_CORNERS := tt ff_cold
 
-blocking: extract
-	rm -f $(BLOCKING_TABLE)
-	$(SIGNOFF) sim signoff/ashtune.toml blocking --corner tt --samples 0 -j 1 --out build/runs/blocking
+blocking: extract model
+	rm -rf $(BLOCKING_CORNERS:%=build/runs/blocking.%)
+	mkdir -p build/runs doc/records
+	printf '%s\n' $(BLOCKING_CORNERS) | xargs -P $(JOBS) -I{} \
+		$(SIGNOFF) sim signoff/ashtune.toml blocking --corner {} --samples 0 -j 1 --out build/runs/blocking.{}
+	for corner in $(BLOCKING_CORNERS); do \
+		$(call record,build/runs/blocking.$$corner/spec/blocking/$$corner/blocking.txt,blocking,doc/records/blocking_$$corner.txt) || exit 1; \
+	done
+
+# gain at centre over 16 mismatch samples at ff_cold, the corner nearest the +1 dB limit
+# the netlist label comes from the run's extracted_ac row
+MISMATCH_RUN := build/runs/mismatch.ff_cold
+
+mismatch: extract model
+	$(SIGNOFF) sim signoff/ashtune.toml ac --corner ff_cold --samples 16 -j $(JOBS) --out $(MISMATCH_RUN)
 	mkdir -p doc/records
-	{ echo "# Change of the gain of a 50 mV peak differential 3.5 MHz carrier under one blocker at 1.75 or 7.0 MHz (dB, negative when compressed), transistors, extracted gyrator core, tt."; \
-	  echo "# command: make blocking"; \
-	  date -u '+# date: %Y-%m-%d %H:%M UTC'; \
-	  cat $(BLOCKING_TABLE); } > doc/records/blocking.txt
+	awk -F, -v date="$$(date -u '+%Y-%m-%d %H:%M UTC')" ' \
+		$$1 == "extracted_ac" { core = ($$3 == 1) ? "extracted gyrator core" : "schematic gyrator core" } \
+		$$1 == "gain_3m0_mismatch" { split($$2, where, " "); low[where[3]] = $$3 } \
+		$$1 == "gain_4m0_mismatch" { split($$2, where, " "); high[where[3]] = $$3 } \
+		END { \
+			if (core == "" || length(low) != 16 || length(high) != 16) { print "mismatch: the run holds no label or not 16 samples" > "/dev/stderr"; exit 1 } \
+			print "# gain at centre (dB) tuned to 3.0 and 4.0 MHz, 16 mismatch samples, transistors, " core ", ff_cold"; \
+			print "# command: make mismatch"; print "# date: " date; print "sample gain_3m0_db gain_4m0_db"; \
+			for (sample = 1; sample <= 16; sample++) print sample, low[sample], high[sample] }' \
+		$(MISMATCH_RUN)/spec/values.csv > doc/records/mismatch_ff_cold.txt.new
+	mv doc/records/mismatch_ff_cold.txt.new doc/records/mismatch_ff_cold.txt
 
 # plots from the records, and the characteristics table from the values of a sign-off run
 # a missing record or values file stops the target, since gnuplot only warns
 VALUES ?= build/signoff/ashtune/spec/values.csv
 DATASHEET_RECORDS := $(addprefix doc/records/,response_tt.txt response_corners.txt noise_4m0.txt \
-	blocking.txt hd3_model_tt.txt hd3_transistors_tt.txt \
+	blocking_tt.txt blocking_ff_cold.txt hd3_model_tt.txt hd3_transistors_tt.txt im3_transistors_tt.txt \
 	$(foreach corner,$(RECORD_CORNERS),sweep_$(corner).txt sweep_transistors_$(corner).txt im3_model_$(corner).txt))
 
 datasheet: $(DATASHEET_RECORDS) $(VALUES)
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	gnuplot doc/plots.gp
-	tclsh doc/characteristics.tcl doc/datasheet.in signoff/ashtune.limits.toml $(VALUES) doc/datasheet.md
+	tclsh doc/characteristics.tcl doc/datasheet.in $(VALUES) doc/datasheet.md signoff/ashtune.limits.toml signoff/ashtune.toml
 
 clean:
 	rm -rf build
