@@ -73,9 +73,11 @@ set yrange [-80:-30]
 set xlabel "input level (mV peak, differential)"
 set ylabel "HD3 (dBc)"
 set key bottom right
-set title "HD3 at the centre, tt (lines model, points transistors)"
-plot records."hd3_model_tt.txt" using 1:2 with lines linecolor 1 title "3.0 MHz", \
-    records."hd3_model_tt.txt" using 1:3 with lines linecolor 2 title "4.0 MHz", \
+set title "HD3 at the centre, tt (lines model, dotted beyond its fitted range, points transistors)"
+plot records."hd3_model_tt.txt" using 1:($6 > 0 ? $2 : 1/0) with lines linecolor 1 title "3.0 MHz", \
+    records."hd3_model_tt.txt" using 1:($7 > 0 ? $3 : 1/0) with lines linecolor 2 title "4.0 MHz", \
+    records."hd3_model_tt.txt" using 1:($6 > 0 ? 1/0 : $2) with lines dashtype 3 linecolor 1 notitle, \
+    records."hd3_model_tt.txt" using 1:($7 > 0 ? 1/0 : $3) with lines dashtype 3 linecolor 2 notitle, \
     records."hd3_transistors_tt.txt" using 1:2 with points pointtype 7 linecolor 1 notitle, \
     records."hd3_transistors_tt.txt" using 1:3 with points pointtype 7 linecolor 2 notitle, \
     -40 with lines dashtype 2 linecolor "gray" title "limit"
@@ -88,9 +90,15 @@ set yrange [-70:0]
 set xlabel "level of each tone (mV peak, differential)"
 set ylabel "IM3 (dBc)"
 set key bottom right
-set title "IM3 of two tones at 3.45 and 3.55 MHz (model)"
-plot for [corner in corners] records."im3_model_".corner.".txt" using 1:2 with linespoints \
-    pointtype 7 title corner
+set title "IM3 of two tones at 3.45 and 3.55 MHz (lines model, open points beyond its fitted range, crosses transistors)"
+plot for [i=1:4] records."im3_model_".word(corners, i).".txt" using 1:2 with lines \
+        linecolor i title word(corners, i), \
+    for [i=1:4] records."im3_model_".word(corners, i).".txt" using 1:($7 > 0 ? $2 : 1/0) with points \
+        pointtype 7 linecolor i notitle, \
+    for [i=1:4] records."im3_model_".word(corners, i).".txt" using 1:($7 > 0 ? 1/0 : $2) with points \
+        pointtype 6 linecolor i notitle, \
+    records."im3_transistors_tt.txt" using 1:2 with points pointtype 2 pointsize 2 linecolor 1 \
+        title "tt, transistors"
 
 # gain and phase change of a 50 mV carrier at 3.5 MHz under one blocker, tt and ff_cold
 set output "doc/blocking.png"
