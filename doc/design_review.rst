@@ -142,8 +142,8 @@ The Layout and Model sections of the plan were read against the netlists and ben
    * - 17
      - A cubic fitted at one amplitude mispredicts large signals. The transistors' HD3 rises 3.1 dB from 100 to 200 mV at ff_cold and 5.9 dB at tt, where a cubic predicts 12 dB, so the model's 200 mV records and dynamic range would be up to 9 dB pessimistic. HD3 alone gives no sign for g3.
      - minor
-     - g3 and g5 are taken from the runs at 100 and 200 mV, with the sign from the phase of the harmonic, and the model's HD3 at 200 mV is recorded beside the transistors'.
-     - The model's HD3 at 100 and 200 mV beside the transistors' in ``doc/records/hd3_model_CORNER.txt`` and ``hd3_transistors_CORNER.txt`` (``make twotone``), and the known-answer cases of the signed harmonic and the odd terms in ``tests/model.test``. ``dynamic_range`` is not reached, because the filter limits before its HD3 reaches −40 dBc (see the design notes), and stays pending.
+     - g3 and g5 were first taken from the runs at 100 and 200 mV, with the sign from the phase of the harmonic. That route stopped on a harmonic in quadrature (finding 34), and the odd terms to the seventh order now come from a DC transfer sweep of each held cell, g3 over its inner quarter.
+     - The model's HD3 at 100 and 200 mV beside the transistors' in ``doc/records/hd3_model_CORNER.txt`` and ``hd3_transistors_CORNER.txt`` (``make twotone``), within 0.2 dB at tt. The cases of the fit in ``tests/model.test``. ``dynamic_range`` by the two-tone definition of finding 21.
    * - 18
      - Dummies in a source-node well tied to vdd. The P+ of a dummy on vdd is forward biased against a well that sits near 2.0 V, and LVS drops shorted dummies, so it passes.
      - minor
@@ -154,3 +154,118 @@ The Layout and Model sections of the plan were read against the netlists and ben
      - minor
      - Each is split in ``filter`` into two squares of 57.26 µm and 53.51 µm, sized so that the node keeps the same capacitance with the added perimeter.
      - Every row of the filter, which held after the split.
+
+Review of the built filter
+--------------------------
+
+The filter as built, with its drawn core and its model, was read by two reviewers, one taking the circuits and the layout and one the model, the measurement code and the documents. Neither ran a filter simulation. The level-dependent phase, the blocker desense at ff_cold, the out-of-band product and the phase spread over mismatch were then measured on the transistors with the extracted core, one corner or one sample set at a time. The fixes that need a new cell design (degenerated gyrator cells on a steeper tail law, and a linearised input and terminations) come with that redesign, and until then the project's goals on these figures are stretch rows that CI prints at every corner.
+
+.. list-table:: Findings of the review of the built filter
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - No row holds the in-band linearity. The HD3 rows pass because the third harmonic of a centre tone lies in the stopband. Tuned to 3.0 MHz, the phase of a 100 mV carrier moves 32° at tt and 73° at ff_cold against a 10 mV carrier, while its gain moves only 0.06 and 0.46 dB. Two tones inside the band give −12 to −27 dBc of IM3 at 50 mV each.
+     - serious
+     - The hd3 bench prints the AM-PM and the compression of its 100 mV carrier against the small-signal response at exactly the tone's frequency, tuned to 3.0 and 4.0 MHz. The goals (within 10° and 0.1 dB) are the project's stretch rows until the redesign of the gyrator and input cells meets them.
+     - ``ampm_3m0``, ``ampm_4m0``, ``compression_3m0`` and ``compression_4m0`` at every corner. The phase convention by the known-answer cases of ``meas::transfer``. The transistor two-tone record ``doc/records/im3_transistors_tt.txt``.
+   * - 21
+     - The dynamic range was defined by the output HD3, which a bandpass filter never reaches, so the stretch row was never measured and the documents claimed at least 64.0 dB. By in-band two-tone IM3 of −40 dBc the model records give 35 to 39 dB.
+     - serious
+     - The range is now the rms of one of two tones at fc ± 1.25% whose larger in-band third-order product reaches −40 dBc, over the input noise integrated over the −3 dB band, measured on the model tuned to 4.0 and 3.0 MHz inside the range its odd terms are fitted to. The single-tone 1 dB compression point is printed beside it. The claims of a lower bound are gone.
+     - ``dynamic_range`` (pending while under 54 dB), ``dynamic_range_goal_4m0`` and ``dynamic_range_goal_3m0`` at every corner. The known-answer cases of the level search in ``tests/model.test``.
+   * - 22
+     - Blockers were judged at tt only. A 300 mV tone at 0.5× or 2× the centre costs a 50 mV carrier 2.2 dB at tt and 4.8 dB at ff_cold, and two 100 mV tones at 1.5× and 2× the centre put 1.3 mV on the carrier (tt). The input cell sees every blocker unfiltered.
+     - serious
+     - The ``blocker`` bench runs at every corner beside the hd3 bench. ``make blocking`` records the level sweep at tt and ff_cold. A larger input cell behind a capacitive attenuation comes with the redesign.
+     - ``blocker_gain_low``, ``blocker_phase_low``, ``blocker_gain_high``, ``blocker_phase_high`` and ``blocker_product`` at every corner. ``doc/records/blocking_tt.txt`` and ``blocking_ff_cold.txt``.
+   * - 23
+     - The From column of the datasheet and the record headers were fixed text. A values file from a schematic run was labelled as the extracted core, and a test enforced the wrong label.
+     - serious
+     - Every transistor bench prints ``core_extracted``, 1 when the gyrator core of its netlist is the merged extraction. The datasheet generator takes each row's label from the figure of its bench and refuses a values file without it, and the record headers take the label from the netlist of the run.
+     - ``extracted_ac``, ``extracted_hd3``, ``extracted_blocker``, ``extracted_function``, ``extracted_cmfb`` and ``extracted_model`` at every corner. The cases of ``tests/characteristics.test`` with an extracted and a schematic run and the cases of ``testbench::core_netlist`` in ``tests/bench.test``.
+   * - 24
+     - Figures in the datasheet came from runs that were never recorded: the transistors' in-band IM3 of −18.6 dBc, the follower's dynamic distortion, the transistors' HD3 at 0.6 and 0.8 V.
+     - serious
+     - ``make twotone`` records the transistors' two-tone IM3 at tt at 10, 20 and 50 mV per tone. Every figure of the datasheet cites a record or a sign-off run, and the others were removed.
+     - ``doc/records/im3_transistors_tt.txt``. The datasheet read against its records.
+   * - 25
+     - The agreement rows test only gm. Reversing the sign of the transcapacitance or doubling every model capacitance keeps both rows met and every test passing, while the reversed sign moves the gain about 1.2 dB. The procedures that take the terms of the cell and of the follower had no test.
+     - serious
+     - The term extraction is tested on stand-in linear cells of ideal elements with a known gm, go, cout, cin and a transcapacitance of known sign, and on a follower of known gain, output resistance and input capacitance. The model bench prints the model's gain and bandwidth at 3.0 and 4.0 MHz and its noise at 4.0 MHz less the transistors'.
+     - The stand-in cases of ``tests/model.test``. ``model_gain_3m0``, ``model_gain_4m0``, ``model_fbw_3m0``, ``model_fbw_4m0`` and ``model_noise_4m0``, printed at every corner.
+   * - 26
+     - The datasheet gave 3.30 mW at every corner and about 1 mA of supply current. The hd3 bench printed 5.48 mW (1.8 mA) at ss_hot tuned to 4.0 MHz, and at 32 µA and 3.6 V the draw is about 8 mW by count.
+     - serious
+     - The hd3 bench prints the supply current and power tuned to 4.0 MHz and at 32 µA at every corner, and the datasheet gives them. A row judged at fewer corners shows its value at those corners only, with the corner named.
+     - ``power_4m0_corners``, ``supply_4m0``, ``power_32u`` and ``supply_32u`` at every corner (ff_cold is the 3.6 V corner). Case 1.7 of ``tests/characteristics.test``.
+   * - 27
+     - The gain sits on the Q-enhanced side, +0.31 to +0.49 dB at tt, ss_cold and ff_cold, where the plan asked for about −1 dB, and mismatch is run at tt only. ff_cold has 0.5 dB to the +1 dB limit, about 2 mrad more lag per cell.
+     - serious
+     - The gain is to be re-centred into −2 to 0 dB at every corner by the redesign (attenuation ratio or a small added loss). 16 mismatch samples were run once at ff_cold and recorded.
+     - ``gain_centre_3m0`` and ``gain_centre_4m0`` at every corner. ``doc/records/mismatch_ff_cold.txt`` (``make mismatch``).
+   * - 28
+     - The model's records ran past its fitted range. g3 and g5 were fitted at 100 and 200 mV at the cell's input, while the level scan and the two-tone envelope reached 400 mV, where an odd polynomial is 13% to 10 times off.
+     - minor
+     - The odd terms up to the seventh order are fitted to a DC transfer sweep of each held cell over a stated range, and the records flag every row that drives a model cell beyond it.
+     - The fitted-range columns of the model records of ``make twotone``.
+   * - 29
+     - At a fixed tuning current of 10.4 µA the phase at 3.5 MHz spreads with σ = 8.1° over 8 mismatch samples (tt), a centre spread of about 0.6%. Two channels of a sensor on one current would differ by about 11° (σ).
+     - minor
+     - None yet. A loop that locks the centre to the excitation clock is the remedy, and its replica must match its filter better than this.
+     - Nothing yet. A mismatch record at a fixed current has not been run in the project.
+
+Minor points of the same review were mended as follows. The size comments of ``gm_core`` (gm ratio), ``sf_buffer`` (follower bandwidth) and the design notes (tail units per transconductor) gave false figures and were corrected from the CI run and from scratch follower runs. The datasheet gave the tuning tolerance as 0.1% where the search stops at 0.2%, and was corrected. The tail row and the ABBA load rows of the drawn core have no dummies at their ends, and one dummy finger carries a junction of 84.9 µm² that may include the tail-cascode drains. Both stay as drawn until the core is redrawn for the new cell.
+
+Review of the linearity plan
+----------------------------
+
+One reviewer read the section of the plan on linearity at the nominal level as first written. A network model of the filter with each cell compressed by its own measured third-order term reproduced the measured AM-PM within 1° at tt and 9° at ff_cold, and operating points of one gm_core were run at the corners. The section was then rewritten with these fixes, which belong to the redesign except where a row says otherwise.
+
+.. list-table:: Findings of the review of the linearity plan
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - More current per unit of gm, or less node capacitance, cannot reach 10° of AM-PM at ff_cold. The spread of β over the corners fixes the spread of Vov (2·Id/gm is 0.20 V at ff_cold tuned to 3.0 MHz and 0.60 V at ss_hot tuned to 4.0 MHz), and the tail stack at ss_hot has only about 0.5 V of slack at 26 µA, which leaves about 25 to 30° at ff_cold.
+     - serious
+     - Source degeneration (T ≈ 1 cuts the cubic term eightfold at about twice the current of a gm cell) with tails that follow itune about as its square, the tail at 32 µA bounded and the headroom bench run again at 32 µA. This is the redesign.
+     - ``ampm_3m0`` and ``ampm_4m0`` at every corner. The headroom bench at 32 µA once the redesign is built.
+   * - 31
+     - Halving the node capacitance to gain linear range fails the noise row. The NMOS loads make about half of each cell's noise and their gm follows Id, so the noise power rises about three times and ss_hot passes 300 µV. A 45 dB two-tone range needs about 10 mW or degeneration.
+     - serious
+     - The loads are counted in the noise budget, the node capacitance falls by at most about 1.5 unless the loads shrink with the pair, and the dynamic-range goal is 42 dB.
+     - ``noise_4m0`` at every corner. ``dynamic_range_goal_4m0`` and ``dynamic_range_goal_3m0``.
+   * - 32
+     - Linearising the input cell alone breaks the compression goal. The gain at 100 mV is a cancellation (input −0.26 dB, terminations +0.27 dB, gyrators −0.59 dB at ff_cold), so attenuating only the input raises the 100 mV gain by 0.23 dB. Gyrator 1 alone leaves 270 to 370 µV of out-of-band product at ff_cold, and a 300 mV blocker moves the carrier's phase by 13° (tt) to 22° (ff_cold), which a goal on the gain alone cannot see.
+     - serious
+     - The terminations get the input's attenuation and size factor (k ≈ 3.5), and the blocker goals hold the carrier's phase as well as its gain. The goals on phase came with the blocker bench, the cells with the redesign.
+     - ``compression_3m0``, ``compression_4m0``, the blocker rows and ``blocker_product`` at every corner.
+   * - 33
+     - Folding the blocker goals into the hd3 bench would take it to about 28 minutes at ss_cold, and CI with its planted faults past 30 minutes.
+     - serious
+     - The four blocker transients of a corner are a bench of their own, run beside the hd3 bench. The level sweeps stay in ``make blocking``.
+     - CI's wall time in the README. The blocker bench's CPU time at ss_cold in the design notes.
+   * - 34
+     - A degenerated or cancelling cell can put its third harmonic in quadrature or flip its sign, so the odd-term step stops the model bench and takes the met centre rows with it. A tail that follows the signal has memory that a polynomial cannot carry.
+     - serious
+     - The odd terms come from a DC transfer sweep of each held cell up to the seventh order, in a deck of their own, which returns a fit whatever the phase of the harmonic. The agreement figures are taken from linear cards before any odd term is fitted. Figures of a cell with memory stay on the transistors.
+     - ``model_fc_4u`` and ``model_fc_32u`` at every corner. The fit's cases in ``tests/model.test``.
+
+The minor points of this review were all taken into the plan:
+
+- The small-signal reference is taken at the tone's own frequency, because the 0.2% tolerance of the tuning search is worth 2.6° of phase.
+- The blockers sit off exact 0.5× and 2× the centre, at 1.8 and 6.9 MHz.
+- The dynamic-range goal holds at both tuning ends.
+- The tuning need per corner as built is about 2.4 times in gm.
+- gm_in/gm_t moves in steps of 0.5, so the gain is re-centred by the attenuation ratio or an added loss.

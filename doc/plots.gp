@@ -90,7 +90,7 @@ set yrange [-70:0]
 set xlabel "level of each tone (mV peak, differential)"
 set ylabel "IM3 (dBc)"
 set key bottom right
-set title "IM3 of two tones at 3.45 and 3.55 MHz (lines model, open points beyond its fitted range, crosses transistors)"
+set title "IM3, tones at 3.45 and 3.55 MHz (model, open beyond its fit; crosses transistors)"
 plot for [i=1:4] records."im3_model_".word(corners, i).".txt" using 1:2 with lines \
         linecolor i title word(corners, i), \
     for [i=1:4] records."im3_model_".word(corners, i).".txt" using 1:($7 > 0 ? $2 : 1/0) with points \

@@ -20,7 +20,7 @@ In the 16 mismatch samples of the ac bench (`signoff sim signoff/ashtune.toml ac
 
 ## Follower bandwidth at the hot corner
 
-A follower of 1 µm length with three tail units left only 21 MHz of bandwidth into the 2 pF load at ss_hot and 4.5 µA, too close to the third harmonic of a 4 MHz tone. A length of 0.5 µm gives more gm/Id at the same width, and 160 µm/0.5 µm reaches 25 MHz there and 39 MHz at the currents that set 3.0 MHz (scratch follower runs, schematic). Its HD3 is below −82 dBc at 100 mV over the corners, so the filter's HD3 comes from the resonators.
+A follower of 1 µm length with three tail units left only 21 MHz of bandwidth into the 2 pF load at ss_hot and 4.5 µA, too close to the third harmonic of a 4 MHz tone. A length of 0.5 µm gives more gm/Id at the same width, and 160 µm/0.5 µm reached 25 MHz there (scratch follower runs, schematic). After the bias repair below, the follower into 2 pF reaches 32, 35 and 31 MHz at the currents that set 3.0 MHz at tt, ss_hot and ff_cold (7.8, 14.1 and 4.9 µA), and 19.5, 13.5 and 26.9 MHz at 4 µA (scratch ac runs of the follower alone with the bias tree, schematic, 100 points a decade). Its HD3 is below −82 dBc at 100 mV over the corners, so the filter's HD3 comes from the resonators.
 
 ## gm_block at the four corners
 
@@ -49,7 +49,7 @@ The first planted fault, Gm2 wired uncrossed, latches every gyrator, so the func
 
 ## Drawing the gyrator core
 
-`layout/gyrator_core.py` places the kit's pmosHV, nmosHV, ntap1 and ptap1 PCells and draws its own straight wires. The sixteen tail units (eight per transconductor, two per DDA) share one n-well on vdd and one vbp line in the order 1 2 1 2 a1 1 2 a2 b2 2 1 b1 2 1 2 1, so Gm1, Gm2 and each DDA are centred on the same point of the row. Each input pair is drawn ABBA above its ABBA drain cascodes in its own well on the cell's source node, with a two-finger dummy at each end whose terminals all sit on that node. The NMOS loads, their cascodes and the DDA diodes sit inside a ptap ring on vss. The four signal nodes run on Metal3 tracks across the core, each p/n pair between two vss shields. The script stops without writing a GDS when shapes of two nets touch on one metal layer.
+`layout/gyrator_core.py` places the kit's pmosHV, nmosHV, ntap1 and ptap1 PCells and draws its own straight wires. The sixteen tail units (six per transconductor, two per DDA) share one n-well on vdd and one vbp line in the order 1 2 1 2 a1 1 2 a2 b2 2 1 b1 2 1 2 1, so Gm1, Gm2 and each DDA are centred on the same point of the row. Each input pair is drawn ABBA above its ABBA drain cascodes in its own well on the cell's source node, with a two-finger dummy at each end whose terminals all sit on that node. The NMOS loads, their cascodes and the DDA diodes sit inside a ptap ring on vss. The four signal nodes run on Metal3 tracks across the core, each p/n pair between two vss shields. The script stops without writing a GDS when shapes of two nets touch on one metal layer.
 
 The first full DRC run reported 24 hits of M2.b (Metal2 space or notch under 0.21 µm). The Metal2 pads that joined the pair drains and the load drains to their Metal3 straps sat 0.1 µm off the devices' own Metal2 drain straps and were joined to them by a 0.3 µm wire, which left a notch on each side. The straps were moved so that the pads overlap the drain straps, and DRC then found no violation.
 
@@ -121,18 +121,32 @@ The `model` bench takes every parameter of `model/gm_cell.va` from runs of one `
 
 The model's centre is within 0.7% of the transistors' (extracted core) at both tuning ends and all four corners (`signoff sim signoff/ashtune.toml model --corner C --samples 0` at each corner). The model leaves out the extracted wiring of the core, about 47 fF on each A and B node, which puts its centre about 0.2% high.
 
-The follower's third harmonic at 1 MHz lay in quadrature with the fundamental at every level, so the extraction, which takes the sign from the phase, stopped. At 1 MHz the harmonic is dynamic, the nonlinear junction and gate capacitance charged through the follower's output resistance, and grows with frequency (−109 dBc at 0.4 V and 1 MHz, −121 dBc at 250 kHz, scratch runs of the bench's follower deck at tt). At 250 kHz the harmonic was in phase at tt (−121 dBc at 0.4 V), but at ff_cold with the 4.9 µA that tunes to 3.0 MHz it was still in quadrature, since the follower's current and so its output conductance are lowest there. The follower's odd terms are now taken at 25 kHz, and at 0.4 and 0.8 V, because the follower sees the output swing. Its dynamic distortion stays below −85 dBc at 0.8 V and 4 MHz and is left out of the model.
+The follower's third harmonic at 1 MHz lay in quadrature with the fundamental at every level, so the first extraction of the odd terms, which took the sign from the harmonic's phase, stopped. At 1 MHz the harmonic is dynamic, the nonlinear junction and gate capacitance charged through the follower's output resistance. The odd terms of every cell and of the follower now come from a DC transfer sweep instead (see below), which gives a fit whatever the phase of the harmonic.
 
 After two `ac` runs in one deck, ngspice names the spectrum of a following `.noise` `noise2` and not `noise1`, so `setplot noise1` found no `onoise_spectrum`. The cell deck runs `.noise` first.
 
-## Dynamic range and in-band intermodulation
+## Odd terms and dynamic range
 
-The first search for the input level at which the model's HD3 reaches −40 dBc tuned to 4.0 MHz found 1.01 V at tt and did not converge at ss_hot, where the HD3 jumped from −48 to −35 dBc between 1.75 and 1.77 V. With g3 < 0 and g5 > 0 the cell's polynomial folds back near 0.52 V at the cell's input at tt, and above about 0.95 V at the filter's input the model's output amplitude and HD3 become erratic, until it collapses at 1.35 V. At 800 mV the model tuned to 3.0 MHz at tt had already collapsed (24.5 mV out, `make twotone` before the change). The scan now runs from 50 mV in quarter octaves to 400 mV, the highest level at which the transistors are recorded beside the model, and stops there.
+The model's odd terms up to the seventh order come from a DC sweep of the differential input of each held cell (n = 6, 2 and 1) and of the follower pair, in a deck of its own, 80 steps each side. The fitted range is ±0.4 V peak differential at the input of every cell and ±0.8 V at the follower. It covers a 300 mV blocker plus a 100 mV carrier at the input cell and about 2.8 times the 140 mV that the middle node swings with a 100 mV carrier, and the follower is linear to ±1.2 V. At the configured reltol of 1e-4 Newton left steps of about 3e-10 A in the swept current, a few percent of a cell's cubic at ss_hot, so the sweep runs at 1e-6.
 
-Up to 400 mV the model's HD3 does not reach −40 dBc at any corner (at most −52.2 dBc, at ff_cold), because the filter limits. The output amplitude stops near 0.21 V peak at tt from about 0.3 V of input, and the third harmonic made in the resonators is filtered by the last one. The transistors do the same (tt, extracted core, 13.37 µA, scratch runs of the hd3 bench's deck at larger amplitudes): −53.1, −52.1 and −51.3 dBc at 0.4, 0.6 and 0.8 V with 0.212, 0.217 and 0.219 V peak out, against the model's −53.3, −52.3 and −49.2 dBc at 0.4, 0.57 and 0.8 V (`model` bench at tt, while its scan still ran to 800 mV). So the dynamic range as the level of −40 dBc HD3 over the noise is not reached, and `dynamic_range` stays unmeasured and pending with the bound that the scan gives. The bench also prints the range to the 1 dB compression point.
+A single least-squares fit of gm·v + g3·v³ + g5·v⁵ + g7·v⁷ over ±0.4 V got the small-signal cubic wrong where the pair steers most of its tail inside the range: against a fit over ±60 mV, g3/gm was off by 8.1% at ff_cold at the current that tunes 3.0 MHz, 2.6 to 2.8% at ff_cold tuned to 4.0 MHz and at ss_cold tuned to 3.0 MHz, and 1.3% at tt tuned to 3.0 MHz. gm and g3 are now fitted over the inner quarter (±0.1 V), and g5 and g7 over the whole range with those two held. The cubic then agrees with the ±60 mV fit within 0.01% at every corner, at the cost of a poorer large-signal fit whose largest error is 0.86% of the cell's largest current at ff_cold, 0.10% at ss_cold, 0.04% at tt and under 0.001% at ss_hot. The `model` bench prints the worst of these as `odd_fit_residual_pct`.
 
-Two in-band tones show the limiting directly. At 3.45 and 3.55 MHz, tuned to 3.5 MHz, IM3 is −18.6 dBc at 50 mV per tone on the transistors (tt, extracted core, 10.39 µA, a scratch two-tone run of the hd3 deck) and −18.6 dBc on the model (`make twotone`). The cells' cubic acts on the resonators' circulating currents, which are Q ≈ 6 times the input current, and the products fall in the passband, where the filter does not reject them. The specification has no row on two-tone linearity, and the datasheet states the figures. A later revision could trade tuning ratio for linearity with source degeneration of the pairs.
+Every model transient saves the largest differential swing at the input of each model cell, and the level searches never accept a level that takes a cell beyond its fitted range. The records of `make twotone` flag each row that does.
+
+The dynamic range is the rms of one of two equal tones at fc ± 1.25% of the target (3.95 and 4.05 MHz tuned to 4.0 MHz) at the level where the larger in-band third-order product reaches −40 dBc, over the input-referred noise integrated over the −3 dB band at the same tuning. The transient starts its record 15 µs after the tones start, because their start rings down with about 2 µs tuned to 3.0 MHz and moved the products by 0.3 dB at 7 µs. With the first definition, by the output HD3 of one tone, the range was never reached, because the last resonator filters the harmonic and the filter limits first. With the two-tone definition the model bench gave 38.2, 40.9, 39.1 and 36.2 dB tuned to 4.0 MHz at tt, ss_hot, ss_cold and ff_cold, and 36.3, 38.7, 37.1 and 34.3 dB tuned to 3.0 MHz (`signoff sim` of the model bench at each corner, model on the extracted core's cells).
+
+The single-tone 1 dB compression point at ss_hot tuned to 4.0 MHz lies beyond the fitted range: the model compresses only 0.25 dB at 266 mV, where the middle node reaches 0.4 V. The bench then prints a plain line and leaves `level_1db_4m0_mv` out, so that the agreement figures of the same run stand, and `compression_point_4m0` reads not measured at that corner.
+
+Against the transistors at tt (tuned to 3.5 MHz, tones at 3.45 and 3.55 MHz) the model's IM3 is −46.66, −34.68 and −18.64 dBc at 10, 20 and 50 mV per tone, where the transistors give −46.72, −34.74 and −18.66 dBc (`make twotone`, records `im3_model_tt.txt` and `im3_transistors_tt.txt`). Both records start 15 µs after power-up, since at 10 µs the start-up ringing still moved the 10 mV products by 0.05 dB. The cells' cubic acts on the resonators' circulating currents, which are about Qe = 6 times the input current, and the products fall in the passband, where the filter does not reject them.
 
 ## Planted fault of the model
 
 A slip inside `gm_core` is characterised into the model as well and leaves the agreement rows met, so the planted fault sits in `filter`, which the model filter does not read. When the node capacitors were split into squares that meet rule MIM.g, the middle A node could have taken the end nodes' two 53.51 µm squares in place of its one 70 µm square. On the model filter with that slip (scratch run of the `model` bench's ac deck at tt and 4 µA) the centre falls 4.3% to 1.970 MHz, while the gain at centre (−1.78 dB) and the bandwidth (15.9%) stay within their limits, so only the agreement row catches it. The patch is `tests/faults/middle_mim_as_end.patch`, aimed at `model_fc_4u`.
+
+## Linearity benches
+
+The hd3 bench takes the AM-PM and the compression from its 100 mV record at no extra transient. The small-signal reference is one ac point at exactly the tone's frequency, written by every ac run of the tuning search, because the sweep's grid is 1.2% wide and the phase near the centre moves about 13° for each 1% of frequency. The transient's phasor is referred back to time zero before it is compared, since the tone record starts one time step after a whole number of cycles, which alone is worth 1.8° at 200 samples a cycle. At tt the 100 mV carrier lags its small-signal phase by 32.4° tuned to 3.0 MHz and 19.1° tuned to 4.0 MHz, and its gain is 0.066 and 0.028 dB lower (`signoff sim signoff/ashtune.toml hd3 --corner tt --samples 0`, extracted core).
+
+The blocker bench runs four transients of 22 µs from power-up at a 5 ns step. Its phasors are taken over 12 to 22 µs and checked against 10 to 20 µs, seven carrier cycles earlier, and the bench stops when the two differ by more than 0.01 dB or 0.1°. The largest drift seen was 0.0007 dB and 0.013° (the out-of-band product at ss_cold). At tt a 2 ns step moved no figure by more than 0.01 dB, 0.01° or 0.4% of the product. The bench took 346 s of CPU at ss_cold (about 60 s for each transient and 100 s for the tuning search) and 142 s at tt, with `-j 1` (`signoff sim` of the blocker bench, extracted core, timed with `/usr/bin/time`).
+
+The blocker goals compare the carrier with a blocker against the carrier alone at the same 50 mV. The carrier alone already lags its small-signal phase by 7.2° at tt, because the gyrator cells compress on it, and with the 1.8 MHz blocker it lags by 12.9° (the records of a `signoff sim` run of the blocker bench at tt, read once against the ac point at exactly 3.5 MHz outside the bench, extracted core). Against the carrier alone the blocker therefore moves the phase by only −5.7°, while it costs 2.2 dB of gain. The blockers at 1.8 and 6.9 MHz replace the 1.75 and 7.0 MHz of the first blocking sweep, which are harmonics of the carrier and put higher-order products coherently on it.
