@@ -5,12 +5,6 @@ namespace eval blocking {
     variable loss 1.0
 }
 
-proc blocking::Number {value what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "blocking: $what \"$value\" is not a number"
-    }
-}
-
 proc blocking::Check {levels changes loss} {
     foreach name {levels changes} {
         if {[catch {llength [set $name]} count]} {
@@ -20,7 +14,7 @@ proc blocking::Check {levels changes loss} {
             error "blocking: no $name"
         }
         foreach value [set $name] {
-            Number $value "one of the $name"
+            blocker::Number $value "one of the $name"
         }
     }
     if {[llength $levels] != [llength $changes]} {
@@ -33,7 +27,7 @@ proc blocking::Check {levels changes loss} {
         }
         set previous $level
     }
-    Number $loss loss
+    blocker::Number $loss loss
     if {!($loss > 0.0)} {
         error "blocking: the loss must be positive, not $loss dB"
     }
