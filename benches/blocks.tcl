@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] testbench.tcl]
 
 namespace eval block {
-    variable sizes {6 2 1}
+    variable sizes {6 4 2}
     variable flat 10e3
     variable band {3e6 4e6}
     variable noise {10e3 3.5e6}
@@ -9,15 +9,15 @@ namespace eval block {
 
     # fitted range of each block's odd terms, peak differential input in volts,
     # swept in 80 steps each side; gm and g3 come from the inner quarter
-    variable ranges {cell6 0.4 cell2 0.4 cell1 0.4 follower 0.8}
+    variable ranges {cell6 0.4 cell4 0.4 cell2 0.4 follower 0.8}
     variable points 80
     variable inner 0.25
 
     # differential inputs of the blocks in the model filter, each a p and n node
     variable inputs {
-        cell2 {in}
+        cell4 {xdut.gi}
         cell6 {xdut.a1 xdut.a2 xdut.a3 xdut.b1 xdut.b2 xdut.b3}
-        cell1 {xdut.a1 xdut.a3}
+        cell2 {xdut.t1 xdut.t3}
         follower {xdut.a3}
     }
 
@@ -52,7 +52,7 @@ proc block::drive {input} {
 # the dda's gate admittance is read apart from the cell's
 proc block::cell {itune size input} {
     return [supply $itune]\n[drive $input]\n[join [list \
-        "xcell vdd 0 inp inn outp outn cmc vbp vbpc vbpd vbnc gm_core n=$size" \
+        "xcell vdd 0 inp inn outp outn cmc vbp vbpc vbpd vbnc vcm gm_core n=$size" \
         "vholdp outp cmi dc 0" \
         "vholdn outn cmi dc 0" \
         "vsensep sensep cmi dc 0" \

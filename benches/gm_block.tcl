@@ -5,6 +5,10 @@ namespace eval gm_block {
     variable capacitance 10e-12
     variable tolerance 1e-3
     variable sweep {4e-6 5.66e-6 8e-6 11.3e-6 16e-6 22.6e-6 32e-6}
+
+    # the middle node of the filter swings 1.39 times a 100 mV input
+    variable swing 0.14
+    variable step 0.004
 }
 
 # bias, drive, cell, its node and the next cell
@@ -20,10 +24,9 @@ proc gm_block::circuit {itune size input hold} {
         "citune itune 0 1p" \
         "xbias vdd 0 itune vbp vbpc vbpd vbnc vcm bias_tree" \
         "ecm cmi 0 vcm 0 1" \
-        "vinp inp cmi dc 0 [lindex $input 0]" \
-        "vinn inn cmi dc 0 [lindex $input 1]" \
+        {*}[drive $input] \
         "vsupply vdd vcell dc 0" \
-        "xcell vcell 0 inp inn outp outn cmc vbp vbpc vbpd vbnc gm_core n=$size" \
+        "xcell vcell 0 inp inn outp outn cmc vbp vbpc vbpd vbnc vcm gm_core n=$size" \
         "xcmfb vdd 0 outp outn vcm cmc vbp vbpc cmfb_dda" \
         "xcapp1 outp 0 cap_cmim w=57.26u l=57.26u" \
         "xcapp2 outp 0 cap_cmim w=57.26u l=57.26u" \
@@ -31,7 +34,7 @@ proc gm_block::circuit {itune size input hold} {
         "xcapn2 outn 0 cap_cmim w=57.26u l=57.26u" \
         "xwirep outp 0 cparasitic c=30f" \
         "xwiren outn 0 cparasitic c=30f" \
-        "xnext vdd 0 outn outp nextp nextn cmnext vbp vbpc vbpd vbnc gm_core n=6" \
+        "xnext vdd 0 outn outp nextp nextn cmnext vbp vbpc vbpd vbnc vcm gm_core n=6" \
         "xcmfbnext vdd 0 nextp nextn vcm cmnext vbp vbpc cmfb_dda" \
         "xcapnextp1 nextp 0 cap_cmim w=57.26u l=57.26u" \
         "xcapnextp2 nextp 0 cap_cmim w=57.26u l=57.26u" \
@@ -43,6 +46,14 @@ proc gm_block::circuit {itune size input hold} {
         lappend lines "vholdn outn 0 dc [lindex $level 1] [lindex $ac 1]"
     }
     return [join $lines \n]
+}
+
+# two ac or transient sources, or one swept differential source for a dc transfer
+proc gm_block::drive {input} {
+    if {$input eq "swept"} {
+        return [list "vdiff diff 0 dc 0" "einp inp cmi diff 0 0.5" "einn inn cmi diff 0 -0.5"]
+    }
+    return [list "vinp inp cmi dc 0 [lindex $input 0]" "vinn inn cmi dc 0 [lindex $input 1]"]
 }
 
 # free operating point: output levels and tail current
@@ -153,6 +164,29 @@ proc gm_block::distortion {tag itune size frequency amplitude} {
     return [meas::hd3 $record $step $frequency]
 }
 
+# gm compression at a peak differential swing against small signal, in percent,
+# from the describing function of the held cell's dc transfer
+proc gm_block::compression {tag itune size swing} {
+    variable step
+    set name transfer_$tag
+    set point [bias transfer_$tag $itune $size]
+    set level [list [dict get $point outp] [dict get $point outn]]
+    set body [circuit $itune $size swept [list $level {{} {}}]]
+    set limit [expr {2.0 * $swing}]
+    append body "\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+    append body "save i(vholdp) i(vholdn)\n"
+    append body [format "dc vdiff %.6g %.6g %.6g\n" -$limit $limit $step]
+    append body "let current = i(vholdp) - i(vholdn)\nwrdata $name.txt current\n.endc\n"
+    spice::run $name $body
+
+    set table [meas::read_table [file join $::env(SIGNOFF_DIR) $name.txt]]
+    set inputs [dict get $table [lindex [dict keys $table] 0]]
+    set current [dict get $table current]
+    set small [meas::describing $inputs $current $step]
+    set large [meas::describing $inputs $current $swing]
+    return [expr {100.0 * ($large / $small - 1.0)}]
+}
+
 # gm over the tuning range
 set points {}
 foreach itune $gm_block::sweep {
@@ -174,6 +208,13 @@ foreach target {3e6 4e6} label {3m0 4m0} {
     testbench::figure gds_${label}_mrad $gds
     testbench::figure net_${label}_mrad [expr {$phase - $gds}]
     set tuned($label) [list $itune $y21]
+}
+
+# tuning ratio of the cell and its compression at the node swing of a 100 mV input
+testbench::figure gm_ratio_32u_4u [expr {[dict get $points 32e-6] / [dict get $points 4e-6]}]
+foreach label {3m0 4m0} {
+    lassign $tuned($label) itune
+    testbench::figure compression_cell_${label}_pct [gm_block::compression $label $itune 6 $gm_block::swing]
 }
 
 # distortion at the 3.0 MHz current

@@ -2,13 +2,14 @@ source [file join [file dirname [info script]] testbench.tcl]
 
 namespace eval headroom {
     variable kinds {sg13_hv_nmos sg13_hv_pmos}
-    variable passives {rppd cap_cmim cparasitic}
+    variable passives {rppd rhigh cap_cmim cparasitic}
 
     # device groups by cell and instance name, first match wins
     variable groups {
-        gm_core xtail "gm tail"
-        gm_core xtailc "gm tail cascode"
+        gm_core {xtailp xtailn} "gm tail"
+        gm_core {xtailcp xtailcn} "gm tail cascode"
         gm_core {xinp xinn} "input pair"
+        gm_core {xdegp xdegn} "degeneration in triode"
         gm_core {xcasn xcasp} "drain cascode"
         gm_core {xlcasn xlcasp} "load cascode"
         gm_core {xloadn xloadp} "load"
@@ -148,9 +149,11 @@ proc headroom::inventory {} {
 
 # operating point at the end of a 30 us power-up transient
 # the kit's devices keep their last state after tran, so print reads that point
+# steps of 100 ns stopped at ss_cold and 4 uA just after the supply ramp
+# (timestep too small at itune), so the step is held to 10 ns
 proc headroom::operate {tag itune devices} {
     set body [testbench::sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[testbench::dut]
-    append body "\n.control\nsave v(outp) v(outn)\ntran 100n 30u\n"
+    append body "\n.control\nsave v(outp) v(outn)\ntran 100n 30u 0 10n\n"
     foreach device $devices {
         append body "print [vector $device vds] [vector $device vdss]\n"
     }

@@ -25,7 +25,7 @@ set ranges [join [lmap {block range} $block::ranges {format "%s %.0f mV" $block 
 set reach_comment "cell6_mv to follower_mv: largest differential swing (mV peak) at each block's input\
     over the run; inside is 1 where every block stayed within its fitted range ($ranges)"
 proc swing_columns {swings} {
-    set row [lmap block {cell6 cell2 cell1 follower} {expr {[dict get $swings $block] * 1e3}}]
+    set row [lmap block {cell6 cell4 cell2 follower} {expr {[dict get $swings $block] * 1e3}}]
     lappend row [expr {[block::reach $swings] <= 1.0}]
     return $row
 }
@@ -55,7 +55,7 @@ foreach amplitude {0.01 0.02 0.05 0.1 0.2} {
 testbench::table im3_model.txt [list \
     "im3 (dBc) of the Verilog-A model of ashtune tuned to 3.5 MHz, tones at 3.45 and 3.55 MHz, $corner" \
     $reach_comment] \
-    {level_mv im3_dbc cell6_mv cell2_mv cell1_mv follower_mv inside} $rows
+    {level_mv im3_dbc cell6_mv cell4_mv cell2_mv follower_mv inside} $rows
 set rows {}
 for {set bin 40} {$bin <= 100} {incr bin} {
     set row [list [expr {$bin * 50e3}]]

@@ -24,6 +24,18 @@ WIRE = 0.3
 PAD = 0.4
 drawn = []
 
+# drawn segments (finger width and length in um, fingers); every pair, degeneration,
+# drain cascode and load device is two abba segments, and every gm tail n units
+TAIL = (5.0, 1.0, 8)
+TAIL_CASCODE = (5.0, 0.5, 8)
+PAIR = (1.5, 0.5, 6)
+DEGENERATION = (2.0, 0.5, 6)
+DRAIN_CASCODE = (3.0, 0.4, 6)
+LOAD = (2.0, 2.0, 6)
+LOAD_CASCODE = (4.0, 2.0, 6)
+SENSE = (1.0, 0.5, 2)
+DIODE = (2.0, 2.0, 2)
+
 
 # drawing helpers
 def rect(name, x1, y1, x2, y2, net=None):
@@ -54,6 +66,13 @@ def drop(x, y1, y2, net, low=1, high=3, metal="m2"):
     vwire(metal, x, y1, y2, net)
     via(x, y1, min(low, level), max(low, level), net)
     via(x, y2, min(level, high), max(level, high), net)
+
+
+def tie(x, ys, net):
+    """a vertical Metal2 wire with a Metal1 via at each of ys"""
+    vwire("m2", x, min(ys), max(ys), net)
+    for y in ys:
+        via(x, y, 1, 2, net)
 
 
 def label(net, x, y):
@@ -109,6 +128,21 @@ class Mos:
         rect("m1", x1, self.gate_y - 0.13, x2, self.gate_y + 0.13, self.gate_net)
 
 
+def span(size):
+    finger, length, fingers = size
+    return fingers * (length + 0.38) + 0.3
+
+
+def dummy(size):
+    return size[0], size[1], 2
+
+
+def segment(kind, size, xc, y, nets, gate="below"):
+    """a Mos centred on xc"""
+    finger, length, fingers = size
+    return Mos(kind, finger, length, fingers, xc - span(size) / 2, y, nets, gate)
+
+
 # taps sit 1.3 um inside their well, so that their own nBuLay stays within the
 # well's generated buried layer and leaves no sliver narrower than NBL.a
 def ntap(x1, x2, y1, y2):
@@ -121,40 +155,59 @@ def ptap(x1, x2, y1, y2):
 
 # floorplan, in um from the bottom left
 UNIT = 12.5
-TAIL_X0 = 2.5
-CENTRE = TAIL_X0 + (15 * UNIT + 8 * 1.38 + 0.3) / 2
-GM_OFFSET = 56.0
-RING = 89.0
+GAP = UNIT - span(TAIL)
+TAIL_X0 = 6.8
+CENTRE = TAIL_X0 + (27 * UNIT + span(TAIL)) / 2
+GM_OFFSET = 62.0
+RING = 101.0
+PMOS_PITCH = max(span(PAIR), span(DEGENERATION), span(DRAIN_CASCODE)) + 1.0
+NMOS_PITCH = span(LOAD) + 1.02
 
-Y_LOAD, Y_LCAS = 1.6, 5.4
-Y_PTAP_TOP = 8.6
-CHANNEL = {"vbnc": 8.2, "vcm": 9.0, "vss_low": 9.8, "an": 10.6, "ap": 11.4, "vss_mid": 12.2,
-           "bn": 13.0, "bp": 13.8, "vss_high": 14.6, "vbpd": 15.4}
-Y_CASCODE, Y_PAIR, Y_NTAP = 16.6, 19.3, 21.4
-WELL_LOW, DDA_WELL_LOW, WELL_HIGH = 15.4, 18.0, 23.7
-BUS = {"s1": 28.4, "s2": 27.6, "sa1": 26.8, "sb1": 26.0, "sa2": 25.2, "sb2": 24.4}
-Y_TAILC, Y_TAIL = 30.4, 37.1
-TAIL_STRAP = {"tail1": 38.0, "tail2": 38.8}
-TAIL_WELL = (29.0, 46.2)
+Y_LOAD = 1.6
+Y_LCAS = Y_LOAD + LOAD[0] + 1.8
+Y_PTAP_TOP = Y_LCAS + LOAD_CASCODE[0] + 1.2
+CHANNEL = {net: Y_PTAP_TOP - 0.4 + 0.8 * k
+           for k, net in enumerate(["vbnc", "vcm", "vss_low", "an", "ap", "vss_mid",
+                                    "bn", "bp", "vss_high", "vbpd"])}
+Y_CASCODE = CHANNEL["vbpd"] + 1.2
+Y_PAIR = Y_CASCODE + DRAIN_CASCODE[0] + 1.7
+Y_DEGENERATION = Y_PAIR + PAIR[0] + 1.7
+Y_NTAP = Y_DEGENERATION + DEGENERATION[0] + 1.1
+WELL_LOW, DDA_WELL_LOW, WELL_HIGH = Y_CASCODE - 1.2, Y_DEGENERATION - 1.3, Y_NTAP + 2.3
+BUS = {net: WELL_HIGH + 1.5 + 0.8 * k
+       for k, net in enumerate(["sb2", "sa2", "sb1", "sa1", "s2n", "s2p", "s1n", "s1p"])}
+SHIELD = (WELL_HIGH + 0.7, max(BUS.values()) + 0.8)
+TAIL_WELL_LOW = SHIELD[1] + 0.6
+Y_TAILC = TAIL_WELL_LOW + 1.4
+Y_TAIL = Y_TAILC + 6.7
+TAIL_WELL = (TAIL_WELL_LOW, Y_TAIL + 9.1)
+TAIL_STRAP = {net: Y_TAIL + TAIL[0] / 2 + offset
+              for net, offset in (("tail1p", -1.6), ("tail2p", -0.8), ("tail2n", 0.8), ("tail1n", 1.6))}
 
 left_edge = CENTRE - RING
 right_edge = CENTRE + RING
 
 
-# tail row, gm1, gm2 and the dda tails interdigitated on one vbp line,
-# every cell's units centred on the row
-order = ["1", "2", "1", "2", "a1", "1", "2", "a2", "b2", "2", "1", "b1", "2", "1", "2", "1"]
+# tail row, gm1, gm2 and the dda tails interdigitated on one vbp line; every
+# gm side sits in mirror pairs about the row's centre and each dda's two tails
+# mirror each other, so all groups share one centroid
+LEFT_HALF = ["1p", "2p", "1n", "2n", "a1", "1p", "2p", "1n", "2n", "a2", "1p", "2p", "1n", "2n"]
+MIRROR = {"a1": "b1", "a2": "b2"}
+order = LEFT_HALF + [MIRROR.get(unit, unit) for unit in reversed(LEFT_HALF)]
 upper_drops = []
 for index, unit in enumerate(order):
-    x = TAIL_X0 + index * UNIT
+    xc = TAIL_X0 + index * UNIT + span(TAIL) / 2
     tail_net = "tail" + unit
     source_net = "s" + unit
-    tail = Mos("pmosHV", 5, 1.0, 8, x, Y_TAIL, ("vbp", "vdd", tail_net))
-    cascode = Mos("pmosHV", 5, 0.5, 8, x + 2.0, Y_TAILC, ("vbpc", tail_net, source_net))
+    tail = segment("pmosHV", TAIL, xc, Y_TAIL, ("vbp", "vdd", tail_net))
+    cascode = segment("pmosHV", TAIL_CASCODE, xc, Y_TAILC, ("vbpc", tail_net, source_net))
     for k in (3, 5):
         drop(tail.sd[k], tail.drain_y, cascode.source_y, tail_net, low=2, high=1)
         if tail_net in TAIL_STRAP:
-            via(tail.sd[k], TAIL_STRAP[tail_net], 2, 3, tail_net)
+            strap_y = TAIL_STRAP[tail_net]
+            if strap_y > tail.drain_y:
+                vwire("m2", tail.sd[k], tail.drain_y, strap_y, tail_net)
+            via(tail.sd[k], strap_y, 2, 3, tail_net)
     xd = cascode.sd[3]
     drop(xd, cascode.drain_y, BUS[source_net], source_net, low=2, high=3)
     upper_drops.append(xd)
@@ -171,37 +224,58 @@ rect("m1", first_cascode.gates[0] - 0.13, first_cascode.gate_y - 0.13, cascode.g
 label("vbp", first_tail.gates[0], first_tail.gate_y)
 label("vbpc", first_cascode.gates[0], first_cascode.gate_y)
 
+# tail row dummies, every terminal on vdd
+ends = []
+for xd in (first_tail.x1 - GAP - span(dummy(TAIL)) / 2, last_x + GAP + span(dummy(TAIL)) / 2):
+    tail_dummy = segment("pmosHV", dummy(TAIL), xd, Y_TAIL, ("vdd", "vdd", "vdd"))
+    cascode_dummy = segment("pmosHV", dummy(TAIL_CASCODE), xd, Y_TAILC, ("vdd", "vdd", "vdd"))
+    tie(xd, (cascode_dummy.gate_y, cascode_dummy.source_y, tail_dummy.gate_y, tail_dummy.source_y), "vdd")
+    vwire("m2", xd, SHIELD[0], cascode_dummy.gate_y, "vdd")
+    for y in SHIELD:
+        via(xd, y, 2, 3, "vdd")
+    ends.append(tail_dummy)
+
 # vdd rail and the tail well tap
-well_x1, well_x2 = TAIL_X0 - 1.5, last_x + 1.5
+well_x1, well_x2 = ends[0].x1 - 1.5, ends[1].x2 + 1.5
 rect("nwell", well_x1, TAIL_WELL[0], well_x2, TAIL_WELL[1])
 ntap(well_x1 + 1.4, well_x2 - 1.4, TAIL_WELL[1] - 2.3, TAIL_WELL[1] - 1.3)
-rect("m1", TAIL_X0, tail.source_y - 0.2, last_x, TAIL_WELL[1] - 1.45, "vdd")
+rect("m1", ends[0].x1, tail.source_y - 0.2, ends[1].x2, TAIL_WELL[1] - 1.45, "vdd")
 label("vdd", CENTRE, tail.source_y)
 
+# source buses between two vdd shields, so that the outer ones see the same
+# neighbours as the rest and each cell's sp and sn stay balanced
 for net, y in BUS.items():
     hwire("m3", y, TAIL_X0, last_x, net)
+for y in SHIELD:
+    hwire("m3", y, ends[0].centre, ends[1].centre, "vdd")
 
 
-def bus_drop(x, net, y_land):
+def bus_drop(x, net, y_land, high=1):
     """from a tail bus down into a well, clear of the drops coming from above"""
     while any(abs(x - other) < 0.8 for other in upper_drops):
         x += 0.4
-    drop(x, BUS[net], y_land, net, low=3, high=1)
+    drop(x, BUS[net], y_land, net, low=3, high=high)
 
 
-# pmos well of one transconductor: abba pair over abba drain cascodes
-def pmos_block(xc, pair_nets, out_nets, s_net):
-    columns = [xc + (i - 1.5) * 6.6 for i in range(4)]
+# pmos well of one transconductor: abba degeneration over the abba pair over
+# abba drain cascodes
+def pmos_block(xc, pair_nets, out_nets, cell):
+    well_net = "s" + cell
+    source_nets = (well_net + "p", well_net + "n")
+    drain_nets = (well_net + "dn", well_net + "dp")
+    columns = [xc + (i - 1.5) * PMOS_PITCH for i in range(4)]
     roles = [0, 1, 1, 0]
-    pairs, cascodes = [], []
+    pairs, cascodes, degenerations = [], [], []
     for i, column in enumerate(columns):
         role = roles[i]
-        drain = "dn" if role == 0 else "dp"
-        drain_net = s_net + drain
-        pair = Mos("pmosHV", 1, 0.5, 6, column - 2.79, Y_PAIR, (pair_nets[role], s_net, drain_net))
-        cascode = Mos("pmosHV", 1, 0.4, 6, column - 2.49, Y_CASCODE, ("vbpd", drain_net, out_nets[role]))
+        pair = segment("pmosHV", PAIR, column, Y_PAIR, (pair_nets[role], source_nets[role], drain_nets[role]))
+        cascode = segment("pmosHV", DRAIN_CASCODE, column, Y_CASCODE,
+                          ("vbpd", drain_nets[role], out_nets[role]))
+        degeneration = segment("pmosHV", DEGENERATION, column, Y_DEGENERATION,
+                               ("vcm", well_net, source_nets[role]))
         pairs.append(pair)
         cascodes.append(cascode)
+        degenerations.append(degeneration)
 
         # pair gate straight down to the channel on metal4, over the cascode
         xg = pair.gates[0] if i < 2 else pair.gates[-1]
@@ -209,68 +283,85 @@ def pmos_block(xc, pair_nets, out_nets, s_net):
         drop(xg, pair.gate_y, CHANNEL[pair_nets[role]], pair_nets[role], low=3, high=3, metal="m4")
 
         # pair drain to cascode source, joined across the row on metal3
-        strap_y = 19.5 if role == 0 else 20.1
-        drop(column, strap_y, cascode.source_y, drain_net, low=2, high=1)
-        via(column, strap_y, 2, 3, drain_net)
+        strap_y = pair.drain_y - 0.3 if role == 0 else pair.drain_y + 0.3
+        drop(column, strap_y, cascode.source_y, drain_nets[role], low=2, high=1)
+        via(column, strap_y, 2, 3, drain_nets[role])
+
+        # pair source up to its degeneration device, and the tail from its bus
+        xs = degeneration.sd[1] if i < 2 else degeneration.sd[-2]
+        drop(xs, pair.source_y, degeneration.drain_y, source_nets[role], low=1, high=2)
+        bus_drop(column, source_nets[role], degeneration.drain_y, high=2)
 
         # cascode drain to its node in the channel
         drop(column, cascode.drain_y, CHANNEL[out_nets[role]], out_nets[role], low=2, high=3)
 
-    for net, y in ((s_net + "dn", 19.5), (s_net + "dp", 20.1)):
+    for net, y in zip(drain_nets, (pairs[0].drain_y - 0.3, pairs[0].drain_y + 0.3)):
         hwire("m3", y, columns[0], columns[3], net)
     cascodes[0].gate_net = "vbpd"
     cascodes[0].gate_bar(cascodes[0].gates[0] - 0.13, cascodes[3].gates[-1] + 0.13)
     drop(xc, cascodes[0].gate_y, CHANNEL["vbpd"], "vbpd", low=1, high=3)
+    degenerations[0].gate_bar(degenerations[0].gates[0] - 0.13, degenerations[3].gates[-1] + 0.13)
+    drop(xc, degenerations[0].gate_y, CHANNEL["vcm"], "vcm", low=1, high=3, metal="m4")
 
     # dummies, every terminal on the well's node; tied to vdd they would
     # forward-bias their p+ against a well that sits near 2 V
-    dummy_centres = [pairs[0].x1 - 2.03, pairs[3].x2 + 2.03]
+    half = span(dummy(PAIR)) / 2
+    dummy_centres = [pairs[0].x1 - 1.0 - half, pairs[3].x2 + 1.0 + half]
     for xd in dummy_centres:
-        pair_dummy = Mos("pmosHV", 1, 0.5, 2, xd - 1.03, Y_PAIR, (s_net, s_net, s_net))
-        cascode_dummy = Mos("pmosHV", 1, 0.4, 2, xd - 0.93, Y_CASCODE, (s_net, s_net, s_net))
-        vwire("m2", xd, cascode_dummy.gate_y, Y_NTAP + 0.5, s_net)
-        for y in (cascode_dummy.gate_y, cascode_dummy.source_y, pair_dummy.gate_y, Y_NTAP + 0.5):
-            via(xd, y, 1, 2, s_net)
+        nets = (well_net, well_net, well_net)
+        cascode_dummy = segment("pmosHV", dummy(DRAIN_CASCODE), xd, Y_CASCODE, nets)
+        pair_dummy = segment("pmosHV", dummy(PAIR), xd, Y_PAIR, nets)
+        degeneration_dummy = segment("pmosHV", dummy(DEGENERATION), xd, Y_DEGENERATION, nets)
+        tie(xd, (cascode_dummy.gate_y, cascode_dummy.source_y, pair_dummy.gate_y, pair_dummy.source_y,
+                 degeneration_dummy.gate_y, Y_NTAP + 0.5), well_net)
 
     x1, x2 = dummy_centres[0] - 3.0, dummy_centres[1] + 3.0
     rect("nwell", x1, WELL_LOW, x2, WELL_HIGH)
     ntap(x1 + 1.4, x2 - 1.4, Y_NTAP, Y_NTAP + 1.0)
-    rect("m1", dummy_centres[0] - 1.0, pairs[0].source_y - 0.2, dummy_centres[1] + 1.0, Y_NTAP + 0.85, s_net)
-    for xs in (xc - 5.0, xc + 5.0):
-        bus_drop(xs, s_net, Y_NTAP + 0.5)
+    rect("m1", dummy_centres[0] - 1.0, degenerations[0].source_y - 0.2, dummy_centres[1] + 1.0, Y_NTAP + 0.85,
+         well_net)
     return cascodes
 
 
 # nmos loads of one transconductor, abba in columns under their cascodes
 def nmos_block(xc, out_nets, cmc_net, prefix):
-    columns = [xc + (i - 1.5) * 15.6 for i in range(4)]
+    columns = [xc + (i - 1.5) * NMOS_PITCH for i in range(4)]
     roles = [0, 1, 1, 0]
     loads, lcas = [], []
     for i, column in enumerate(columns):
         role = roles[i]
         mid_net = prefix + ("ln", "lp")[role]
-        load = Mos("nmosHV", 2, 2.0, 6, column - 7.29, Y_LOAD, (cmc_net, "vss", mid_net), gate="above")
-        cascode = Mos("nmosHV", 2, 1.0, 6, column - 4.29, Y_LCAS, ("vbnc", mid_net, out_nets[role]),
-                      gate="above")
+        load = segment("nmosHV", LOAD, column, Y_LOAD, (cmc_net, "vss", mid_net), gate="above")
+        cascode = segment("nmosHV", LOAD_CASCODE, column, Y_LCAS, ("vbnc", mid_net, out_nets[role]),
+                          gate="above")
         loads.append(load)
         lcas.append(cascode)
-        strap_y = 2.3 if role == 0 else 2.9
+        strap_y = load.drain_y - 0.3 if role == 0 else load.drain_y + 0.3
         drop(column, strap_y, cascode.source_y, mid_net, low=3, high=1)
         vwire("m2", column, load.drain_y, strap_y, mid_net)
         drop(column, cascode.drain_y, CHANNEL[out_nets[role]], out_nets[role], low=2, high=3)
-    for net, y in ((prefix + "ln", 2.3), (prefix + "lp", 2.9)):
+    for net, y in ((prefix + "ln", loads[0].drain_y - 0.3), (prefix + "lp", loads[0].drain_y + 0.3)):
         hwire("m3", y, columns[0], columns[3], net)
     loads[0].gate_bar(loads[0].gates[0] - 0.13, loads[3].gates[-1] + 0.13)
     lcas[0].gate_bar(lcas[0].gates[0] - 0.13, lcas[3].gates[-1] + 0.13)
     drop(xc, lcas[0].gate_y, CHANNEL["vbnc"], "vbnc", low=1, high=3)
+
+    # dummies, every terminal on vss
+    gap = NMOS_PITCH - span(LOAD)
+    half = span(dummy(LOAD)) / 2
+    for xd in (loads[0].x1 - gap - half, loads[3].x2 + gap + half):
+        nets = ("vss", "vss", "vss")
+        load_dummy = segment("nmosHV", dummy(LOAD), xd, Y_LOAD, nets, gate="above")
+        cascode_dummy = segment("nmosHV", dummy(LOAD_CASCODE), xd, Y_LCAS, nets, gate="above")
+        tie(xd, (load_dummy.source_y, load_dummy.gate_y, cascode_dummy.source_y, cascode_dummy.gate_y), "vss")
     return loads, lcas
 
 
 # dda sense pair well, sense device on the outer side
 def dda_well(wc, s_net, sense_net, cmc_net, sense_left):
     sign = -1 if sense_left else 1
-    sense = Mos("pmosHV", 1, 0.5, 2, wc + sign * 1.6 - 1.03, Y_PAIR, (sense_net, s_net, "vss"))
-    reference = Mos("pmosHV", 1, 0.5, 2, wc - sign * 1.6 - 1.03, Y_PAIR, ("vcm", s_net, cmc_net))
+    sense = segment("pmosHV", SENSE, wc + sign * 1.6, Y_DEGENERATION, (sense_net, s_net, "vss"))
+    reference = segment("pmosHV", SENSE, wc - sign * 1.6, Y_DEGENERATION, ("vcm", s_net, cmc_net))
     for device, net, outward in ((sense, sense_net, sign), (reference, "vcm", -sign)):
         xg = device.centre + outward * 1.48
         device.gate_bar(min(xg, device.centre), max(xg, device.centre))
@@ -287,7 +378,7 @@ def dda_well(wc, s_net, sense_net, cmc_net, sense_left):
 
 # dda diode, fed from both reference drains
 def diode(xc, references, cmc_net):
-    device = Mos("nmosHV", 2, 2.0, 4, xc - 4.91, Y_LOAD, (cmc_net, "vss", cmc_net), gate="above")
+    device = segment("nmosHV", DIODE, xc, Y_LOAD, (cmc_net, "vss", cmc_net), gate="above")
     xs = [reference.centre for reference in references]
     device.gate_bar(min(xs) - 0.2, max(xs) + 0.2)
     for x, reference in zip(xs, references):
@@ -299,8 +390,8 @@ def diode(xc, references, cmc_net):
 # gm1 on the left, gm2 on the right, both ddas between them
 gm1 = CENTRE - GM_OFFSET
 gm2 = CENTRE + GM_OFFSET
-cascodes1 = pmos_block(gm1, ("ap", "an"), ("bn", "bp"), "s1")
-pmos_block(gm2, ("bn", "bp"), ("an", "ap"), "s2")
+cascodes1 = pmos_block(gm1, ("ap", "an"), ("bn", "bp"), "1")
+pmos_block(gm2, ("bn", "bp"), ("an", "ap"), "2")
 loads1, lcas1 = nmos_block(gm1, ("bn", "bp"), "cmb_i", "g1")
 loads2, _ = nmos_block(gm2, ("an", "ap"), "cma_i", "g2")
 

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::meas {
-    namespace export read_table at band rejection solve phasor tone transfer wrap hd3 im3 noise \
+    namespace export read_table at band rejection solve phasor tone transfer describing wrap hd3 im3 noise \
         phase_margin settle least largest db window excursion
 
     # Accept an abscissa this far (relative) outside the data, because
@@ -434,6 +434,37 @@ proc ::meas::transfer {samples dt f start amplitude} {
     variable pi
     set degrees [expr {atan2($im, $re) * 180.0 / $pi - 360.0 * $f * $start + 90.0}]
     return [list [expr {20.0 * log10($size / $amplitude)}] [wrap $degrees]]
+}
+
+# fundamental gain of a static transfer curve driven by amplitude*sin(theta),
+# the describing function, from a curve sampled on increasing inputs
+proc ::meas::describing {inputs outputs amplitude} {
+    set inputs [Axis $inputs "describing: inputs" 3 0]
+    set outputs [Nums $outputs "describing: outputs" 3]
+    SameLength $inputs inputs $outputs outputs
+    set amplitude [Num $amplitude "describing: amplitude"]
+    if {$amplitude <= 0.0} {
+        Fail INPUT "describing: amplitude must be positive, got $amplitude"
+    }
+    if {-$amplitude < [lindex $inputs 0] || $amplitude > [lindex $inputs end]} {
+        Fail RANGE "describing: amplitude $amplitude is outside the inputs\
+            \[[lindex $inputs 0], [lindex $inputs end]\]"
+    }
+
+    # midpoint rule over one period, the curve linear between its samples
+    variable pi
+    set count 512
+    set sum 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set theta [expr {2.0 * $pi * ($k + 0.5) / $count}]
+        set x [expr {$amplitude * sin($theta)}]
+        set i [expr {min([Segment $inputs $x], [llength $inputs] - 2)}]
+        set x0 [lindex $inputs $i]
+        set x1 [lindex $inputs $i+1]
+        set y [expr {[lindex $outputs $i] + ($x - $x0) / ($x1 - $x0) * ([lindex $outputs $i+1] - [lindex $outputs $i])}]
+        set sum [expr {$sum + $y * sin($theta)}]
+    }
+    return [expr {2.0 * $sum / ($count * $amplitude)}]
 }
 
 proc ::meas::hd3 {samples dt f0} {

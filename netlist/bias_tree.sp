@@ -18,7 +18,7 @@ xrbpc vbpc vss vss rppd w=0.5u l=400u
 * one unit plus about 30 uA from xrbnc, for the same reason
 xsrcn nbias_t vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 xsrcnc vbnc vbpc nbias_t vdd sg13_hv_pmos w=40u l=0.5u ng=8
-xbnc vbnc vbnc vss vss sg13_hv_nmos w=3u l=2u ng=1
+xbnc vbnc vbnc vss vss sg13_hv_nmos w=2u l=2u ng=1
 xrbnc vdd vbnc vss rppd w=0.5u l=140u
 
 * drain-cascode gate, a replica of pair and cascode
@@ -41,8 +41,10 @@ xdnref dgate dgate vss vss sg13_hv_nmos w=128u l=2u ng=32
 xdsink vbpd dgate vss vss sg13_hv_nmos w=64u l=2u ng=16
 
 * common mode and level shift from vdd
-* vcm 0.32 vdd for the nodes, vshift 0.347 vdd
-xrtop vdd vshift vss rppd w=0.5u l=125.2u
+* vcm 0.345 vdd for the nodes, vshift 0.372 vdd
+* the loads run at twice the old density, so the nodes sit higher and the
+* tail cascodes give up the difference, most of their margin at 32 uA and 125 C
+xrtop vdd vshift vss rppd w=0.5u l=120.4u
 xrmid vshift vcm vss rppd w=0.5u l=5.2u
-xrbot vcm vss vss rppd w=0.5u l=61.4u
+xrbot vcm vss vss rppd w=0.5u l=66.2u
 .ends bias_tree

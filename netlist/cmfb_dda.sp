@@ -12,6 +12,6 @@ xrefp cmc vcm sa sa sg13_hv_pmos w=2u l=0.5u ng=2
 xsensen vss outn sb sb sg13_hv_pmos w=2u l=0.5u ng=2
 xrefn cmc vcm sb sb sg13_hv_pmos w=2u l=0.5u ng=2
 
-* diode, two load units at one unit of current
-xdiode cmc cmc vss vss sg13_hv_nmos w=8u l=2u ng=4
+* diode, one load unit at one unit of current, as each side of a gm_core
+xdiode cmc cmc vss vss sg13_hv_nmos w=4u l=2u ng=2
 .ends cmfb_dda

@@ -26,12 +26,12 @@ proc least {log} {
 
 test devices-1.1 {transistors under two cells, resistor skipped, continuation joined} -body {
     inventory cells.sp
-} -result {{xdut.xg1.xtail gm_core xtail sg13_hv_pmos} {xdut.xg1.xloadn gm_core xloadn sg13_hv_nmos}\
-    {xdut.xg2.xtail gm_core xtail sg13_hv_pmos} {xdut.xg2.xloadn gm_core xloadn sg13_hv_nmos}}
+} -result {{xdut.xg1.xtailp gm_core xtailp sg13_hv_pmos} {xdut.xg1.xloadn gm_core xloadn sg13_hv_nmos}\
+    {xdut.xg2.xtailp gm_core xtailp sg13_hv_pmos} {xdut.xg2.xloadn gm_core xloadn sg13_hv_nmos}}
 
 test devices-1.2 {vector name of a kit transistor} -body {
-    headroom::vector {xdut.xg1.xtail gm_core xtail sg13_hv_pmos} vdss
-} -result {@n.xdut.xg1.xtail.nsg13_hv_pmos[vdss]}
+    headroom::vector {xdut.xg1.xtailp gm_core xtailp sg13_hv_pmos} vdss
+} -result {@n.xdut.xg1.xtailp.nsg13_hv_pmos[vdss]}
 
 test devices-2.1 {a cell that no netlist defines} -body {
     inventory undefined.sp
@@ -46,16 +46,16 @@ test group-2.1 {a device without a group} -body {
 } -returnCodes error -match glob -result {*no device group for xspare in gm_core*}
 
 test group-2.2 {a cell outside the table} -body {
-    headroom::group mixer xtail
-} -returnCodes error -match glob -result {*no device group for xtail in mixer*}
+    headroom::group mixer xtailp
+} -returnCodes error -match glob -result {*no device group for xtailp in mixer*}
 
 test margins-1.1 {vds - vdss, the worse device in the second cell} -body {
     least second_worse.log
-} -result {{gm tail} 0.0200 xdut.xg2.xtail load -0.0300 xdut.xg2.xloadn}
+} -result {{gm tail} 0.0200 xdut.xg2.xtailp load -0.0300 xdut.xg2.xloadn}
 
 test margins-1.2 {the same values with the cells swapped} -body {
     least first_worse.log
-} -result {{gm tail} 0.0200 xdut.xg1.xtail load -0.0300 xdut.xg1.xloadn}
+} -result {{gm tail} 0.0200 xdut.xg1.xtailp load -0.0300 xdut.xg1.xloadn}
 
 test margins-2.1 {a device whose vdss was not printed} -body {
     least missing.log
@@ -63,11 +63,11 @@ test margins-2.1 {a device whose vdss was not printed} -body {
 
 test margins-2.2 {a garbled number} -body {
     least garbled.log
-} -returnCodes error -match glob -result {*no vdss printed for xdut.xg2.xtail*}
+} -returnCodes error -match glob -result {*no vdss printed for xdut.xg2.xtailp*}
 
 test margins-2.3 {a zero saturation voltage} -body {
     least zero_vdss.log
-} -returnCodes error -match glob -result {*vdss of xdut.xg2.xtail is 0.0 V*}
+} -returnCodes error -match glob -result {*vdss of xdut.xg2.xtailp is 0.0 V*}
 
 test margins-2.4 {nothing to judge} -body {
     headroom::margins {} {}

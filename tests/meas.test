@@ -435,6 +435,50 @@ test transfer-2.3 {an input of no amplitude} -body {
     meas::transfer [delayed 0.1 $FT 0.0 0.0] $DTT $FT 0.0 0.0
 } -returnCodes error -match glob -result {*must be positive*}
 
+# describing function
+proc curve {slope cubic square} {
+    set inputs {}
+    set outputs {}
+    for {set k -100} {$k <= 100} {incr k} {
+        set x [expr {$k * 0.004}]
+        lappend inputs $x
+        lappend outputs [expr {$slope * $x + $square * $x * $x + $cubic * $x ** 3}]
+    }
+    return [list $inputs $outputs]
+}
+
+test describing-1.1 {a compressing cubic at 0.1: 2 - 0.75 * 5 * 0.01, the square term left out} -body {
+    lassign [curve 2.0 -5.0 3.0] inputs outputs
+    approx g1 [meas::describing $inputs $outputs 0.1] 1.9625 2e-4
+} -result {}
+
+test describing-1.2 {an expanding cubic at 0.2 gains 0.75 * 5 * 0.04} -body {
+    lassign [curve 2.0 5.0 0.0] inputs outputs
+    approx g1 [meas::describing $inputs $outputs 0.2] 2.15 2e-4
+} -result {}
+
+test describing-1.3 {an inverting curve keeps its sign} -body {
+    lassign [curve -1.0 0.0 0.0] inputs outputs
+    approx g1 [meas::describing $inputs $outputs 0.3] -1.0 1e-6
+} -result {}
+
+test describing-2.1 {an amplitude beyond the swept inputs} -body {
+    lassign [curve 1.0 0.0 0.0] inputs outputs
+    meas::describing $inputs $outputs 0.5
+} -returnCodes error -match glob -result {describing: amplitude 0.5 is outside*}
+
+test describing-2.2 {inputs out of order} -body {
+    meas::describing {0.0 -0.1 0.1} {0.0 -1.0 1.0} 0.05
+} -returnCodes error -match glob -result {*not strictly increasing*}
+
+test describing-2.3 {a garbled output} -body {
+    meas::describing {-0.1 0.0 0.1} {-1.0 0.0x 1.0} 0.05
+} -returnCodes error -match glob -result {*not a number*}
+
+test describing-2.4 {outputs shorter than inputs} -body {
+    meas::describing {-0.1 0.0 0.1 0.2} {-1.0 0.0 1.0} 0.05
+} -returnCodes error -match glob -result {*unequal lengths*}
+
 test wrap-1.1 {angles fold into (-180, 180]} -body {
     lmap angle {180 -180 181 -181 540 -539.5 10} {meas::wrap $angle}
 } -result {180.0 180.0 -179.0 179.0 180.0 -179.5 10.0}

@@ -1,5 +1,5 @@
 .subckt gm_core vdd vss inp inn outp outn cmc vbp vbpc vbpd vbnc n=1
-xtail tail vbp vdd vdd sg13_hv_pmos w={n*40u} l=1u ng={n*8}
+xtailp tail vbp vdd vdd sg13_hv_pmos w={n*40u} l=1u ng={n*8}
 xloadn ln cmc vss vss sg13_hv_nmos w={n*4u}
 + l=2u ng={n*2}
 .ends gm_core

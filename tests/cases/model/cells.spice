@@ -1,4 +1,4 @@
-.subckt gm_core vdd vss inp inn outp outn cmc vbp vbpc vbpd vbnc n=1
+.subckt gm_core vdd vss inp inn outp outn cmc vbp vbpc vbpd vbnc vcm n=1
 .param gm1=40u g2=20u g3=-60u cm1=4f go1=50n cout1=2.5f cin1=4f gn1=100u
 
 * transconductance, its cubic and an even term, half into each output
