@@ -8,11 +8,12 @@ namespace eval blocker {
     variable pair {5.3e6 7.1e6}
     variable pair_level 0.1
 
-    # two 10 us windows 2 us (7 carrier cycles) apart after 10 us of settling
+    # two 10 us windows 2 us (7 carrier cycles) apart after 14 us of settling,
+    # since the attenuators' gates settle slowest at ss_cold
     # every tone is a multiple of 100 kHz and fits a window in whole cycles
     # 5 ns moved no change by more than 0.001 dB or 0.01 degrees against 2 ns at tt
     variable step 5e-9
-    variable settle 10e-6
+    variable settle 14e-6
     variable window 10e-6
     variable shift 2e-6
     variable drift_db 0.01

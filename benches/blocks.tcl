@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] testbench.tcl]
 
 namespace eval block {
     variable sizes {6 4 2}
+    variable gyrator 6
     variable flat 10e3
     variable band {3e6 4e6}
     variable noise {10e3 3.5e6}
@@ -36,30 +37,49 @@ proc block::supply {itune} {
         "ecm cmi 0 vcm 0 1"] \n]
 }
 
-# differential drive about vcm, swept by vdrive, with the ac or transient terms on vinp and vinn
-proc block::drive {input} {
+# differential drive about vcm plus shift, swept by vdrive, with the ac or transient terms on vinp and vinn
+proc block::drive {input {shift 0}} {
     lassign $input p n
     return [join [list \
         "vdrive drive 0 dc 0" \
         "edrivep drivep cmi drive 0 0.5" \
         "edriven driven cmi drive 0 -0.5" \
-        "vinp inp drivep dc 0 $p" \
-        "vinn inn driven dc 0 $n"] \n]
+        "vinp inp drivep dc $shift $p" \
+        "vinn inn driven dc $shift $n"] \n]
 }
 
-# one gm_core with its outputs held at vcm and nothing else on them
+# one gm_core with its outputs held and nothing else on them, inputs and
+# outputs shifted from vcm by the two values of shift
 # its dda senses a copy of the outputs through its own sources, so that
 # the dda's gate admittance is read apart from the cell's
-proc block::cell {itune size input} {
-    return [supply $itune]\n[drive $input]\n[join [list \
+proc block::cell {itune size input {shift {0 0}}} {
+    lassign $shift inputs outputs
+    return [supply $itune]\n[drive $input $inputs]\n[join [list \
         "xcell vdd 0 inp inn outp outn cmc vbp vbpc vbpd vbnc vcm gm_core n=$size" \
-        "vholdp outp cmi dc 0" \
-        "vholdn outn cmi dc 0" \
-        "vsensep sensep cmi dc 0" \
-        "vsensen sensen cmi dc 0" \
+        "vholdp outp cmi dc $outputs" \
+        "vholdn outn cmi dc $outputs" \
+        "vsensep sensep cmi dc $outputs" \
+        "vsensen sensen cmi dc $outputs" \
         "xcmfb vdd 0 sensep sensen vcm cmc vbp vbpc cmfb_dda" \
         "hp np 0 vholdp 1" \
         "hn nn 0 vholdn 1"] \n]
+}
+
+# the same cell with the arguments in the order odd_terms calls them
+proc block::shifted {itune size shift input} {
+    return [cell $itune $size $input $shift]
+}
+
+# common mode of the nodes over vcm, where the dda holds the free outputs of a
+# cell whose inputs sit at vcm
+# the degeneration's gates sit on vcm, so the cells' gm follows this offset
+proc block::level {tag itune size} {
+    set name level_$tag
+    set body [supply $itune]\n[drive {{} {}}]\n[join [list \
+        "xcell vdd 0 inp inn outp outn cmc vbp vbpc vbpd vbnc vcm gm_core n=$size" \
+        "xcmfb vdd 0 outp outn vcm cmc vbp vbpc cmfb_dda"] \n]
+    append body "\n.control\nop\nlet shift = 0.5 * (v(outp) + v(outn)) - v(cmi)\nprint shift\n.endc\n"
+    return [dict get [Values $name [spice::run $name $body] shift] shift]
 }
 
 # the follower pair into its 2 pF sampling load
@@ -87,12 +107,12 @@ proc block::Table {name} {
 }
 
 # small-signal terms of gm_core: y21, y11, noise, then y22 and the dda's gates
-proc block::cell_terms {tag itune size} {
+proc block::cell_terms {tag itune size {shift {0 0}}} {
     variable flat
     variable band
     variable noise
     set name cell${size}_$tag
-    set body [cell $itune $size {"ac 0.5" "ac 0.5 180"}]
+    set body [cell $itune $size {"ac 0.5" "ac 0.5 180"} $shift]
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\nop\nlet level = v(vcm)\nprint level\n"
     append body "noise v(np,nn) vinp dec 20 1k 10meg\nsetplot noise1\nwrdata ${name}_noise.txt onoise_spectrum\n"
     append body "ac dec 100 10k 10meg\n"
@@ -188,11 +208,17 @@ proc block::odd_terms {name circuit probe range} {
 proc block::cards {tag itune {linear 1}} {
     variable sizes
     variable ranges
+    variable gyrator
     set cards {}
+
+    # every cell's outputs sit at the nodes' level, and the gyrator cells' inputs too;
+    # the attenuated cells' gates are biased at vcm
+    set level [level $tag $itune $gyrator]
     foreach size $sizes {
-        lassign [cell_terms $tag $itune $size] terms dda
+        set shift [list [expr {$size == $gyrator ? $level : 0.0}] $level]
+        lassign [cell_terms $tag $itune $size $shift] terms dda
         if {!$linear} {
-            lassign [odd_terms cell${size}_${tag}_dc [list block::cell $itune $size] \
+            lassign [odd_terms cell${size}_${tag}_dc [list block::shifted $itune $size $shift] \
                 "i(vholdp) - i(vholdn)" [dict get $ranges cell$size]] g3 g5 g7
             dict set terms g3 $g3
             dict set terms g5 $g5

@@ -152,7 +152,7 @@ proc headroom::inventory {} {
 # steps of 100 ns stopped at ss_cold and 4 uA just after the supply ramp
 # (timestep too small at itune), so the step is held to 10 ns
 proc headroom::operate {tag itune devices} {
-    set body [testbench::sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[testbench::dut]
+    set body [testbench::sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[testbench::dut]\n$testbench::transient_solver
     append body "\n.control\nsave v(outp) v(outn)\ntran 100n 30u 0 10n\n"
     foreach device $devices {
         append body "print [vector $device vds] [vector $device vdss]\n"

@@ -5,6 +5,10 @@ namespace eval testbench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable levels [list [file join $root netlist filter.sp] [file join $root netlist ashtune.sp]]
     variable tolerance 0.002
+
+    # transients run on klu: at ss_cold the default solver spent 54 of 84 s factoring,
+    # klu took 25 s for node voltages within 1 uV; .noise stays on the default solver
+    variable transient_solver ".option klu"
 }
 
 # supply, tuning current and input drive
@@ -40,7 +44,8 @@ proc testbench::dut {} {
 # with the supply current of the settled filter, without signal, in its own table
 proc testbench::powered {tag itune} {
     variable levels
-    set body [sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[dut]
+    variable transient_solver
+    set body [sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[dut]\n$transient_solver
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "save allv i(vmeter)\ntran 100n 20u 19.8u\nwrdata powered_$tag.txt allv\n"
     append body "wrdata supply_$tag.txt i(vmeter)\n.endc\n"
@@ -156,7 +161,8 @@ proc testbench::tuned {targets {noise {}}} {
 # transient from power-up, sampled on a uniform grid
 proc testbench::transient {tag itune signal stop step saves} {
     variable levels
-    set body [sources $itune "pwl(0 0 1u {vdd})" $signal]\n[dut]
+    variable transient_solver
+    set body [sources $itune "pwl(0 0 1u {vdd})" $signal]\n[dut]\n$transient_solver
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave [join $saves { }]\n"
     append body "tran $step $stop 0 [expr {$step / 2.0}]\nlinearize\n"
     append body "wrdata tran_$tag.txt [join $saves { }]\n.endc\n"

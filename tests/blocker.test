@@ -7,7 +7,7 @@ source [file join [file dirname $here] benches blocker.tcl]
 
 # times and samples of tones {amplitude frequency degrees} from 0 to stop
 # the first tone grows by growth over the record and its phase moves by drift degrees a microsecond
-proc record {tones {growth 0.0} {drift 0.0} {stop 22e-6} {step 5e-9}} {
+proc record {tones {growth 0.0} {drift 0.0} {stop 26e-6} {step 5e-9}} {
     set pi 3.14159265358979323846
     set times {}
     set samples {}
@@ -61,11 +61,11 @@ test phasor-1.2 {a 1 mV product beside two 100 mV tones at 5.3 and 7.1 MHz} -bod
 
 test phasor-1.3 {a drift inside the tolerance passes} -body {
     polar [carrier {0.05 3.5e6 0} 0.0 0.02]
-} -result {0.05000 -89.660}
+} -result {0.05000 -89.580}
 
 test phasor-2.1 {a carrier still growing by 5% over the record} -body {
     carrier {0.05 3.5e6 0 0.3 1.8e6 0} 0.05
-} -returnCodes error -match glob -result {*moves 0.038? dB and *degrees*has not settled*}
+} -returnCodes error -match glob -result {*moves 0.032? dB and *degrees*has not settled*}
 
 test phasor-2.2 {a carrier whose phase still moves 0.1 degree a microsecond} -body {
     carrier {0.05 3.5e6 0 0.3 6.9e6 0} 0.0 0.1
@@ -81,18 +81,18 @@ test phasor-2.4 {a tone whose windows are no whole number of cycles apart} -body
 } -returnCodes error -match glob -result {*6.6 cycles of 3.3e+06 Hz apart*}
 
 test phasor-2.5 {a record sampled at 3 ns holds no whole number of carrier cycles} -body {
-    lassign [record {0.05 3.5e6 0} 0.0 0.0 22e-6 3e-9] times samples
+    lassign [record {0.05 3.5e6 0} 0.0 0.0 26e-6 3e-9] times samples
     blocker::phasor $times $samples 3e-9 3.5e6 3.5e6
 } -returnCodes error -match glob -result {*not a whole number (coherent sampling needed)*}
 
 test phasor-2.6 {a record sampled at 5 ns read as 2.5 ns} -body {
     lassign [record {0.05 3.5e6 0}] times samples
     blocker::phasor $times $samples 2.5e-9 3.5e6 3.5e6
-} -returnCodes error -match glob -result {*holds 2000 samples from 1e-05 to 2e-05 s, not 4000*}
+} -returnCodes error -match glob -result {*holds 2000 samples from 1.4e-05 to 2.4e-05 s, not 4000*}
 
 test phasor-2.7 {a record that stops before its second window ends} -body {
-    carrier {0.05 3.5e6 0} 0.0 0.0 21e-6
-} -returnCodes error -match glob -result {*holds 1801 samples from 1.2e-05 to 2.2e-05 s, not 2000*}
+    carrier {0.05 3.5e6 0} 0.0 0.0 25e-6
+} -returnCodes error -match glob -result {*holds 1801 samples from 1.6e-05 to 2.6e-05 s, not 2000*}
 
 test phasor-2.8 {a garbled sample} -body {
     lassign [record {0.05 3.5e6 0}] times samples

@@ -9,9 +9,9 @@ source [file join [file dirname $here] benches blocking.tcl]
 proc record {carrier blocker growth {frequency 1.8e6}} {
     set times {}
     set samples {}
-    for {set i 0} {$i <= 4400} {incr i} {
+    for {set i 0} {$i <= 5200} {incr i} {
         set t [expr {$i * 5e-9}]
-        set envelope [expr {1.0 + $growth * $i / 4400.0}]
+        set envelope [expr {1.0 + $growth * $i / 5200.0}]
         lappend times $t
         lappend samples [expr {$envelope * $carrier * sin(2 * 3.14159265358979 * 3.5e6 * $t + 0.3)
             + $blocker * sin(2 * 3.14159265358979 * $frequency * $t)}]
@@ -98,7 +98,7 @@ test carrier-2.1 {a carrier still growing by 5% over the record} -body {
 test carrier-2.2 {a record two samples short of its second window} -body {
     lassign [record 0.05 0.5 0] times samples
     carrier [list [lrange $times 0 end-2] [lrange $samples 0 end-2]]
-} -returnCodes error -match glob -result {*holds 1999 samples from 1.2e-05 to 2.2e-05 s, not 2000*}
+} -returnCodes error -match glob -result {*holds 1999 samples from 1.6e-05 to 2.6e-05 s, not 2000*}
 
 test carrier-2.3 {a window that holds no whole number of blocker cycles} -body {
     carrier [record 0.05 0.5 0 1.75e6] 1.75e6

@@ -353,6 +353,15 @@ test cell_terms-1.1 {every term of a stand-in cell of size 6, cm positive} -body
         [approx dda $dda 20e-15 0.01]
 } -result {}
 
+test level-1.1 {the stand-in's free outputs sit on its output resistors at 0 V, 1.05 V under vcm} -body {
+    approx shift [block::level standin 10e-6 6] -1.05 1e-3
+} -result {}
+
+test cell_terms-1.3 {a level shift of the inputs and outputs leaves the linear stand-in's terms} -body {
+    lassign [block::cell_terms shifted 10e-6 6 {0.02 0.02}] terms
+    compare $terms [dict replace [standin 6] vcm 1.05] 0.01
+} -result {}
+
 test cell_terms-1.2 {size 1 gives a sixth of every term of size 6} -body {
     lassign [block::cell_terms standin 10e-6 1] terms
     compare $terms [standin 1] 0.01

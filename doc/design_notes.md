@@ -150,3 +150,38 @@ The hd3 bench takes the AM-PM and the compression from its 100 mV record at no e
 The blocker bench runs four transients of 22 µs from power-up at a 5 ns step. Its phasors are taken over 12 to 22 µs and checked against 10 to 20 µs, seven carrier cycles earlier, and the bench stops when the two differ by more than 0.01 dB or 0.1°. The largest drift seen was 0.0007 dB and 0.013° (the out-of-band product at ss_cold). At tt a 2 ns step moved no figure by more than 0.01 dB, 0.01° or 0.4% of the product. The bench took 346 s of CPU at ss_cold (about 60 s for each transient and 100 s for the tuning search) and 142 s at tt, with `-j 1` (`signoff sim` of the blocker bench, extracted core, timed with `/usr/bin/time`).
 
 The blocker goals compare the carrier with a blocker against the carrier alone at the same 50 mV. The carrier alone already lags its small-signal phase by 7.2° at tt, because the gyrator cells compress on it, and with the 1.8 MHz blocker it lags by 12.9° (the records of a `signoff sim` run of the blocker bench at tt, read once against the ac point at exactly 3.5 MHz outside the bench, extracted core). Against the carrier alone the blocker therefore moves the phase by only −5.7°, while it costs 2.2 dB of gain. The blockers at 1.8 and 6.9 MHz replace the 1.75 and 7.0 MHz of the first blocking sweep, which are harmonics of the carrier and put higher-order products coherently on it.
+
+## Degenerated transconductor
+
+Tuned to 3.0 MHz at ff_cold, the first cell compressed its gm by 5.0% at the 140 mV peak that the middle node swings with a 100 mV input, and the carrier's phase moved 74°. Candidate cells were compared in scratch cell runs: plain ngspice DC sweeps of one n = 6 cell with the bias tree and its DDA, its outputs held at vcm, ±0.4 V differential in 4 mV steps at every tuning current from 3 to 33 µA, outside the benches and not kept. Each candidate is read at the tuning current where its small-signal gm equals 2π·f·10 pF, and its compression is the describing-function gm at 140 mV against small signal, as `gm_block` now prints it. Pair and degeneration sizes are per unit of n, both 0.5 µm long, with one tail unit on each side.
+
+| Cell | Compression at ff_cold, 3.0 MHz | Compression at tt, 4.0 MHz | Cell supply at tt, 4.0 MHz | gm at 32 µA over 4 µA, tt |
+|---|---|---|---|---|
+| first cell, pair 2 µm, one tail | −5.00% | −1.83% | 91 µA | 3.03 |
+| pair 4 µm, triode degeneration 4 µm | −1.46% | −0.57% | 178 µA | 3.07 |
+| pair 3 µm, triode degeneration 4 µm (built) | −1.37% | −0.51% | 181 µA | 2.91 |
+| pair 3 µm, triode degeneration 3 µm | −0.95% | −0.36% | 232 µA | 2.92 |
+| pair 2 µm, triode degeneration 2 µm | −0.50% | −0.18% | 401 µA | 2.68 |
+| pair 16 µm, triode degeneration 4 µm | −1.40% | −0.77% | 292 µA | 3.69 |
+| pair 4 µm, triode gates on the inputs | −5.37% | −1.95% | 178 µA | 3.07 |
+| pair 4 µm, 4 kΩ of rppd between the sources | not converged | not reached | not reached | 1.59 |
+
+The degeneration devices sit in series between the two sources, with their midpoint on the pair's well, and their gates on vcm give them the pair's VSG. Their conductance then follows the pair's gm over tuning, process and temperature, so the loop gain T stays near 0.75 and the tuning ratio of the cell stays close to the first cell's (2.91 against 3.03). A resistor between the sources is far more linear for its current (tt at 3.0 MHz: −0.17% at 147 µA), but its fixed conductance caps Gm at 2/R and halves the tuning exponent. It leaves a ratio of 1.59 over 4 to 32 µA, and it would need the tails to follow about the square of itune, with several times the 4.0 MHz current at 32 µA. With the triode devices the tails stay linear in itune and every row of the tuning range holds (see the results in the README). A weak-inversion pair with heavy degeneration gains nothing, because the triode devices are exponential there too, and gates on the inputs make the cell less linear than the first one.
+
+Over the candidates the compression at ff_cold falls roughly as the square of the cell's current. The built cell takes twice the first cell's current for a fourfold cut, which keeps the filter at 5.37 mW at tt tuned to 4.0 MHz (see below) against the specification's 6 mW. The cell with 3 µm of degeneration was also run in the filter (see the AM-PM attempts in `doc/attempts/`) and drew 6.72 mW.
+
+## Bringing up the degenerated cell
+
+The first filter with the new cell had every node stuck near vdd at tt. The loads now carry a whole unit on each side, while the DDA's diode was still sized for half a unit, so the DDA could not pull the load gates high enough. The diode was halved to 4 µm/2 µm, the loads' own density.
+
+At ss_hot the bottom NMOS load fell into triode from 3.5 MHz up (−102 mV of margin tuned to 4.0 MHz, `signoff sim` of the headroom bench, schematic), and the gain at centre tuned to 4.0 MHz was −2.74 dB. A narrower vbnc diode (1.5 µm) pushed the load cascode 48 mV into triode instead, so the diode was set to 2 µm and vcm was raised from 0.32·vdd to 0.345·vdd, with vshift moved alike. The NMOS stack then keeps 44 mV and 93 mV tuned to 4.0 MHz at ss_hot, and the tail cascodes give up the difference.
+
+The gain at ss_hot tuned to 4.0 MHz was still −2.62 dB. `gm_block` at ss_hot gave gds/gm of 8.9 mrad, three times the first cell's. At twice the current the 3 µm drain cascodes had an intrinsic gain of 17.6 and the pair's source-degenerated output resistance was 40 kΩ (operating point of the gm_block deck). Drain cascodes of 6 µm and load cascodes of 8 µm/2 µm brought gds/gm to 2.8 mrad and the gain to −0.84 dB. Drain cascodes of 0.8 µm were also tried and put the pair into triode, so the cell's gm could not reach the 4.0 MHz target.
+
+The attenuators' gates are biased to vcm through rhigh. With 2 MΩ their common mode settled with 2.4 µs after power-up, and the blocker bench at ff_cold stopped because the carrier still moved 0.015 dB between its two windows. 1 MΩ settles with 1.2 µs, and its 130 kHz corner adds about 1% to the susceptance of the end nodes at 3 MHz.
+
+The headroom bench's 30 µs power-up at ss_cold and 4 µA stopped with "timestep too small" at itune just after the supply ramp. The ac bench's power-up of the same circuit ran, because its 0.2 µs saving window limits the step to 4 ns. The headroom transient now holds its step to 10 ns.
+
+With the attenuated terminations in place the compression of a 100 mV carrier turned into expansion, +0.196 dB tuned to 3.0 MHz at ff_cold (`signoff sim` of the hd3 bench, extracted core), and the passband tilted up by about 0.2 dB over ±2.3% of the centre. Each termination attenuator puts about 0.28 pF in series on its end node, which tuned the end resonators about 1.4% below the middle one, so the common compression of the gyrators moved the tilted passband across the carrier. The end MIMs were reduced from 53.51 µm to 52.63 µm squares, the passband became flat within 0.02 dB over ±2.3%, and the expansion fell to +0.003 dB.
+
+The gain at centre sat at −0.37 dB at tt with the input and terminations at the same attenuation. The terminations' shunt capacitors were reduced from 19.4 µm to 17.9 µm squares, which lowers their attenuation by 7.5% and the gain to −0.78 dB at tt. The swing at their gates then equals the input cell's, so their compression still cancels the input cell's.
