@@ -49,24 +49,24 @@ The first planted fault, Gm2 wired uncrossed, latches every gyrator, so the func
 
 ## Drawing the gyrator core
 
-`layout/gyrator_core.py` places the kit's pmosHV, nmosHV, ntap1 and ptap1 PCells and draws its own straight wires. The sixteen tail units (six per transconductor, two per DDA) share one n-well on vdd and one vbp line in the order 1 2 1 2 a1 1 2 a2 b2 2 1 b1 2 1 2 1, so Gm1, Gm2 and each DDA are centred on the same point of the row. Each input pair is drawn ABBA above its ABBA drain cascodes in its own well on the cell's source node, with a two-finger dummy at each end whose terminals all sit on that node. The NMOS loads, their cascodes and the DDA diodes sit inside a ptap ring on vss. The four signal nodes run on Metal3 tracks across the core, each p/n pair between two vss shields. The script stops without writing a GDS when shapes of two nets touch on one metal layer.
+`layout/gyrator_core.py` places the kit's pmosHV, nmosHV, ntap1 and ptap1 PCells and draws its own straight wires. The 28 tail units (six on each side of each transconductor, two per DDA) share one n-well on vdd and one vbp line in the order 1p 2p 1n 2n a1 1p 2p 1n 2n a2 1p 2p 1n 2n, then the same in mirror with b1 and b2 for a1 and a2, so each side of Gm1 and Gm2 and each DDA is centred on the same point of the row. A two-finger dummy on vdd closes each end of the row. Each transconductor's well sits on the cell's source node s and holds three ABBA rows with dummies at both ends tied wholly to s: the degeneration devices, the input pair and the drain cascodes. The NMOS loads and their cascodes are ABBA rows with vss dummies at their ends, and they and the DDA diodes sit inside a ptap ring on vss. The four signal nodes run on Metal3 tracks across the core, each p/n pair between two vss shields, and the eight tail source buses run between two vdd shields. Every size is a named constant at the top of the script, and the row heights follow from them. The script stops without writing a GDS when shapes of two nets touch on one metal layer.
 
 The first full DRC run reported 24 hits of M2.b (Metal2 space or notch under 0.21 µm). The Metal2 pads that joined the pair drains and the load drains to their Metal3 straps sat 0.1 µm off the devices' own Metal2 drain straps and were joined to them by a 0.3 µm wire, which left a notch on each side. The straps were moved so that the pads overlap the drain straps, and DRC then found no violation.
 
 The first track order put vcm beside an (14.7 fF) and vbpd beside bp (15.7 fF), found in the extraction. Both are taps of the bias divider and have no decoupling, and only one half of each node coupled into them, which converts signal into a common-mode and bias error. vss shield tracks were put between the pairs, tied to the ring at both ends. Every node now sees 0.24 fF to vcm and 1.1 to 1.2 fF to vbpd, the same for p and n.
 
-The extracted capacitance of the core's nodes (every capacitor on the net in `build/extracted/gyrator_core.spice`, from `make extract`) is within 0.5 fF between the halves:
+The extracted wiring capacitance of the core's nodes (every capacitor on the net in the merged extraction, from `make extract`) is within 0.4 fF between the halves:
 
 | Node | p (fF) | n (fF) | p − n (fF) |
 |---|---|---|---|
-| a | 46.99 | 47.45 | −0.46 |
-| b | 46.57 | 46.68 | −0.11 |
+| a | 56.00 | 56.36 | −0.36 |
+| b | 55.47 | 55.70 | −0.23 |
 
-About 15 fF of each total is the coupling between the two halves of the same node. The drawn core covers 9621 µm² (`gyrator_core.area_um2` of `signoff run signoff/gyrator_core.toml`), and pex reports 874.6 fF of wiring in all.
+About 17 fF of each total is the coupling between the two halves of the same node. Before the tail source buses got their vdd shields, s1p sat 18 fF below s1n. The drawn core covers 21230 µm² (`gyrator_core.area_um2` of `signoff run signoff/gyrator_core.toml`), twice the first cell's core, and pex reports 1539 fF of wiring in all.
 
 ## Signing off on merged fingers
 
-Magic writes one device per finger, 488 in the core against 38 in the schematic. `make extract` runs `signoff extract` and then `layout/merge_fingers.tcl`, which merges the parallel fingers back into 42 devices (the schematic's 38 and four groups of shorted dummies) and keeps every capacitor. The merged and the unmerged netlists give the same core resonance within 1.2e-5 at every corner (`signoff sim signoff/gyrator_core.toml core` at each corner, once with each netlist named as `extracted =`).
+Magic writes one device per finger, 756 in the core against 46 in the schematic. `make extract` runs `signoff extract` and then `layout/merge_fingers.tcl`, which merges the parallel fingers back into 53 devices (the schematic's 46 and seven groups of shorted dummies) and keeps every capacitor. The figures below were taken on the first cell's core. The merged and the unmerged netlists give the same core resonance within 1.2e-5 at every corner (`signoff sim signoff/gyrator_core.toml core` at each corner, once with each netlist named as `extracted =`).
 
 | Run | Schematic | Merged extraction | Fingers split |
 |---|---|---|---|
