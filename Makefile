@@ -65,16 +65,14 @@ headroom:
 CROSSING_CORNERS := ss_cold ff_hot_3v0 ss_cold_bcs ff_cold_wcs
 CROSSING_BENCHES := ac cmfb gm_block headroom
 
-# every run goes ahead when one fails, and the target fails at the end
+# every run goes ahead when one fails, and the target fails at the end; JOBS runs at a time
 crossings:
-	@failed=""; \
+	@rm -f build/signoff/crossings.failed; mkdir -p build/signoff; \
 	for corner in $(CROSSING_CORNERS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --schematic \
-				--out build/signoff/crossings.$$bench.$$corner || failed="$$failed $$bench/$$corner"; \
-		done; \
-	done; \
-	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+		for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; \
+	done | xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim crossings/crossings.toml $$0 --corner $$1 --schematic -j 1 \
+		--out build/signoff/crossings.$$0.$$1 || echo "$$0/$$1" >> build/signoff/crossings.failed'; \
+	if [ -s build/signoff/crossings.failed ]; then echo "crossings failed: $$(cat build/signoff/crossings.failed)"; exit 1; fi
 
 # long records at the four corners, two runs at a time, outside CI
 # a bench's table gets the command and date after its own comment lines

@@ -150,9 +150,10 @@ proc headroom::inventory {} {
 # operating point at the end of a 30 us power-up transient
 # the kit's devices keep their last state after tran, so print reads that point
 # steps of 100 ns stopped at ss_cold and 4 uA just after the supply ramp
-# (timestep too small at itune), so the step is held to 10 ns
+# (timestep too small at itune), so the step is held to 10 ns; on klu the transient
+# at ff_cold and 32 uA ran on for 30 minutes, so it stays on the default solver
 proc headroom::operate {tag itune devices} {
-    set body [testbench::sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[testbench::dut]\n$testbench::transient_solver
+    set body [testbench::sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[testbench::dut]
     append body "\n.control\nsave v(outp) v(outn)\ntran 100n 30u 0 10n\n"
     foreach device $devices {
         append body "print [vector $device vds] [vector $device vdss]\n"

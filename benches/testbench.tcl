@@ -6,8 +6,9 @@ namespace eval testbench {
     variable levels [list [file join $root netlist filter.sp] [file join $root netlist ashtune.sp]]
     variable tolerance 0.002
 
-    # transients run on klu: at ss_cold the default solver spent 54 of 84 s factoring,
-    # klu took 25 s for node voltages within 1 uV; .noise stays on the default solver
+    # signal transients run on klu: at ss_cold the default solver spent 54 of 84 s
+    # factoring, klu took 25 s for node voltages within 1 uV; .noise and the power-up
+    # that gives every run its nodesets stay on the default solver (see powered)
     variable transient_solver ".option klu"
 }
 
@@ -42,12 +43,15 @@ proc testbench::dut {} {
 # the gyrator loops make the operating point so stiff that with some mismatch
 # draws ngspice misses it from its own start, so every ac run starts from here
 # with the supply current of the settled filter, without signal, in its own table
+# on the default solver with the step bounded to 10 ns: on klu, unbounded, it stopped
+# with "timestep too small" on itune in one mismatch draw at tt, at 50 ns at the nominal
+# draw, and at 10 ns the headroom bench's like transient at ff_cold and 32 uA ran on
+# for 30 minutes; the default solver at 10 ns ran all five decks, in 6 to 30 s
 proc testbench::powered {tag itune} {
     variable levels
-    variable transient_solver
-    set body [sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[dut]\n$transient_solver
+    set body [sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[dut]
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append body "save allv i(vmeter)\ntran 100n 20u 19.8u\nwrdata powered_$tag.txt allv\n"
+    append body "save allv i(vmeter)\ntran 100n 20u 19.8u 10n\nwrdata powered_$tag.txt allv\n"
     append body "wrdata supply_$tag.txt i(vmeter)\n.endc\n"
     spice::run powered_$tag $body $levels
     set table [meas::read_table [file join $::env(SIGNOFF_DIR) powered_$tag.txt]]
