@@ -172,8 +172,8 @@ The filter as built, with its drawn core and its model, was read by two reviewer
    * - 20
      - No row holds the in-band linearity. The HD3 rows pass because the third harmonic of a centre tone lies in the stopband. Tuned to 3.0 MHz, the phase of a 100 mV carrier moves 32° at tt and 73° at ff_cold against a 10 mV carrier, while its gain moves only 0.06 and 0.46 dB. Two tones inside the band give −12 to −27 dBc of IM3 at 50 mV each.
      - serious
-     - The hd3 bench prints the AM-PM and the compression of its 100 mV carrier against the small-signal response at exactly the tone's frequency, tuned to 3.0 and 4.0 MHz. The goals (within 10° and 0.1 dB) are the project's stretch rows until the redesign of the gyrator and input cells meets them.
-     - ``ampm_3m0``, ``ampm_4m0``, ``compression_3m0`` and ``compression_4m0`` at every corner. The phase convention by the known-answer cases of ``meas::transfer``. The transistor two-tone record ``doc/records/im3_transistors_tt.txt``.
+     - The hd3 bench prints the AM-PM and the compression of its 100 mV carrier against the small-signal response at exactly the tone's frequency, tuned to 3.0 and 4.0 MHz. The redesign degenerated every gm_core (two triode PMOS between the sources, gates on vcm) and put the input cell and the terminations behind capacitive attenuators. The phase moves −8.1° at tt and −15.9° at ff_cold tuned to 3.0 MHz, and −4.9° and −9.8° tuned to 4.0 MHz; the gain within 0.04 dB at every corner (``signoff sim`` of the hd3 bench at each corner, extracted core, README). AM-PM at 3.0 MHz and ff_cold stays missed after three recorded attempts.
+     - ``ampm_4m0``, ``compression_3m0`` and ``compression_4m0`` binding at every corner; ``ampm_3m0`` in ``signoff/pending`` with its best figure and ``doc/attempts/ampm_3m0-1.md`` to ``-3.md``. The phase convention by the known-answer cases of ``meas::transfer``. The transistor two-tone record ``doc/records/im3_transistors_tt.txt``.
    * - 21
      - The dynamic range was defined by the output HD3, which a bandpass filter never reaches, so the stretch row was never measured and the documents claimed at least 64.0 dB. By in-band two-tone IM3 of −40 dBc the model records give 35 to 39 dB.
      - serious
@@ -182,8 +182,8 @@ The filter as built, with its drawn core and its model, was read by two reviewer
    * - 22
      - Blockers were judged at tt only. A 300 mV tone at 0.5× or 2× the centre costs a 50 mV carrier 2.2 dB at tt and 4.8 dB at ff_cold, and two 100 mV tones at 1.5× and 2× the centre put 1.3 mV on the carrier (tt). The input cell sees every blocker unfiltered.
      - serious
-     - The ``blocker`` bench runs at every corner beside the hd3 bench. ``make blocking`` records the level sweep at tt and ff_cold. A larger input cell behind a capacitive attenuation comes with the redesign.
-     - ``blocker_gain_low``, ``blocker_phase_low``, ``blocker_gain_high``, ``blocker_phase_high`` and ``blocker_product`` at every corner. ``doc/records/blocking_tt.txt`` and ``blocking_ff_cold.txt``.
+     - The ``blocker`` bench runs at every corner beside the hd3 bench. ``make blocking`` records the level sweep at tt and ff_cold. The input cell (n = 4) sits behind a 2:1 cap_cmim attenuator and the terminations (n = 2) behind 1.86:1. A 300 mV blocker now costs the carrier at most 0.31 dB and 4.7° (ff_cold), and the out-of-band product is 51 to 239 µV against 300 µV.
+     - ``blocker_gain_low``, ``blocker_phase_low``, ``blocker_gain_high``, ``blocker_phase_high`` and ``blocker_product``, binding at every corner. ``doc/records/blocking_tt.txt`` and ``blocking_ff_cold.txt``.
    * - 23
      - The From column of the datasheet and the record headers were fixed text. A values file from a schematic run was labelled as the extracted core, and a test enforced the wrong label.
      - serious
@@ -207,8 +207,8 @@ The filter as built, with its drawn core and its model, was read by two reviewer
    * - 27
      - The gain sits on the Q-enhanced side, +0.31 to +0.49 dB at tt, ss_cold and ff_cold, where the plan asked for about −1 dB, and mismatch is run at tt only. ff_cold has 0.5 dB to the +1 dB limit, about 2 mrad more lag per cell.
      - serious
-     - The gain is to be re-centred into −2 to 0 dB at every corner by the redesign (attenuation ratio or a small added loss). 16 mismatch samples were run once at ff_cold and recorded.
-     - ``gain_centre_3m0`` and ``gain_centre_4m0`` at every corner. ``doc/records/mismatch_ff_cold.txt`` (``make mismatch``).
+     - The gain was re-centred by the attenuation ratio: the terminations are attenuated 7.5% less than the input, which lowers the external Q. It is −0.72 to −1.49 dB over the corners and both tunings, and −0.99 to −0.71 dB over the 16 mismatch samples at tt. 16 mismatch samples at ff_cold are recorded.
+     - ``gain_centre_3m0`` and ``gain_centre_4m0``, binding at every corner. ``gain_3m0_mismatch`` and ``gain_4m0_mismatch`` at tt. ``doc/records/mismatch_ff_cold.txt`` (``make mismatch``).
    * - 28
      - The model's records ran past its fitted range. g3 and g5 were fitted at 100 and 200 mV at the cell's input, while the level scan and the two-tone envelope reached 400 mV, where an odd polynomial is 13% to 10 times off.
      - minor
@@ -220,7 +220,7 @@ The filter as built, with its drawn core and its model, was read by two reviewer
      - None yet. A loop that locks the centre to the excitation clock is the remedy, and its replica must match its filter better than this.
      - Nothing yet. A mismatch record at a fixed current has not been run in the project.
 
-Minor points of the same review were mended as follows. The size comments of ``gm_core`` (gm ratio), ``sf_buffer`` (follower bandwidth) and the design notes (tail units per transconductor) gave false figures and were corrected from the CI run and from scratch follower runs. The datasheet gave the tuning tolerance as 0.1% where the search stops at 0.2%, and was corrected. The tail row and the ABBA load rows of the drawn core have no dummies at their ends, and one dummy finger carries a junction of 84.9 µm² that may include the tail-cascode drains. Both stay as drawn until the core is redrawn for the new cell.
+Minor points of the same review were mended as follows. The size comments of ``gm_core`` (gm ratio), ``sf_buffer`` (follower bandwidth) and the design notes (tail units per transconductor) gave false figures and were corrected from the CI run and from scratch follower runs. The datasheet gave the tuning tolerance as 0.1% where the search stops at 0.2%, and was corrected. The tail row and the ABBA load rows of the first drawn core had no dummies at their ends; the core redrawn for the degenerated cell has a dummy on vdd at each end of the tail row and vss dummies at the ends of the load rows. One dummy finger of each pair well carries a junction of 84.9 µm² with all its terminals on the well's node, so it changes no simulation; it is kept as extracted (design notes).
 
 Review of the linearity plan
 ----------------------------
@@ -239,18 +239,18 @@ One reviewer read the section of the plan on linearity at the nominal level as f
    * - 30
      - More current per unit of gm, or less node capacitance, cannot reach 10° of AM-PM at ff_cold. The spread of β over the corners fixes the spread of Vov (2·Id/gm is 0.20 V at ff_cold tuned to 3.0 MHz and 0.60 V at ss_hot tuned to 4.0 MHz), and the tail stack at ss_hot has only about 0.5 V of slack at 26 µA, which leaves about 25 to 30° at ff_cold.
      - serious
-     - Source degeneration (T ≈ 1 cuts the cubic term eightfold at about twice the current of a gm cell) with tails that follow itune about as its square, the tail at 32 µA bounded and the headroom bench run again at 32 µA. This is the redesign.
-     - ``ampm_3m0`` and ``ampm_4m0`` at every corner. The headroom bench at 32 µA once the redesign is built.
+     - Source degeneration, built with T near 0.75 by triode PMOS whose conductance follows the pair's gm, which cuts the cell's compression about fourfold at about twice the current. The triode degeneration keeps the cell's tuning ratio (2.90 to 2.98 over 4 to 32 µA), so the tails stay linear in itune and bounded at 1.067 times it, and no squared law was needed. The headroom bench was run again at the tuning currents and at 4 and 32 µA: at 32 µA the bottom NMOS load is 12 mV into triode at ss_cold, recorded in the design notes.
+     - ``ampm_3m0`` (pending, three attempts) and ``ampm_4m0`` (binding) at every corner. The headroom table in ``doc/design_notes.md``.
    * - 31
      - Halving the node capacitance to gain linear range fails the noise row. The NMOS loads make about half of each cell's noise and their gm follows Id, so the noise power rises about three times and ss_hot passes 300 µV. A 45 dB two-tone range needs about 10 mW or degeneration.
      - serious
      - The loads are counted in the noise budget, the node capacitance falls by at most about 1.5 unless the loads shrink with the pair, and the dynamic-range goal is 42 dB.
-     - ``noise_4m0`` at every corner. ``dynamic_range_goal_4m0`` and ``dynamic_range_goal_3m0``.
+     - ``noise_4m0`` at every corner (171 to 240 µV with the redesign). ``dynamic_range_goal_4m0`` and ``dynamic_range_goal_3m0``, in ``signoff/pending`` after three recorded attempts in ``doc/attempts/``: the loads carry twice the current, and narrower loads lost the tuning range.
    * - 32
      - Linearising the input cell alone breaks the compression goal. The gain at 100 mV is a cancellation (input −0.26 dB, terminations +0.27 dB, gyrators −0.59 dB at ff_cold), so attenuating only the input raises the 100 mV gain by 0.23 dB. Gyrator 1 alone leaves 270 to 370 µV of out-of-band product at ff_cold, and a 300 mV blocker moves the carrier's phase by 13° (tt) to 22° (ff_cold), which a goal on the gain alone cannot see.
      - serious
-     - The terminations get the input's attenuation and size factor (k ≈ 3.5), and the blocker goals hold the carrier's phase as well as its gain. The goals on phase came with the blocker bench, the cells with the redesign.
-     - ``compression_3m0``, ``compression_4m0``, the blocker rows and ``blocker_product`` at every corner.
+     - The terminations get the input's attenuation and size (n = 2 behind 1.86:1 against the input's n = 4 behind 2:1), and the blocker goals hold the carrier's phase as well as its gain. The goals on phase came with the blocker bench, the cells with the redesign. The compression of the 100 mV carrier is within 0.04 dB at every corner.
+     - ``compression_3m0``, ``compression_4m0``, the blocker rows and ``blocker_product``, binding at every corner.
    * - 33
      - Folding the blocker goals into the hd3 bench would take it to about 28 minutes at ss_cold, and CI with its planted faults past 30 minutes.
      - serious

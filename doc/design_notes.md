@@ -24,18 +24,20 @@ A follower of 1 µm length with three tail units left only 21 MHz of bandwidth i
 
 ## gm_block at the four corners
 
-`signoff sim signoff/ashtune.toml gm_block --corner C --samples 0` for each corner, schematic, after the bias repair below. The cell is n = 6 with its 10 pF node, its own DDA and the next n = 6 cell as load. The tuning currents are those at which gm equals 2π·f·10 pF, so at ss and ff they differ from the filter's own, which the ac bench finds. Phase is the lag of Y21 against its value at 10 kHz, gds the real part of the node's Y22 over gm, and net their difference.
+`signoff sim build/dev/ashtune.toml gm_block --corner C --samples 0 -j 1` for each corner, schematic, on the degenerated cell of commit fbceaa9 (`build/dev/ashtune.toml` only includes `signoff/ashtune.toml`). The cell is n = 6 with its 10 pF node, its own DDA and the next n = 6 cell as load. The tuning currents are those at which gm equals 2π·f·10 pF, so they differ from the filter's own, which the ac bench finds. Phase is the lag of Y21 against its value at 10 kHz, gds the real part of the node's Y22 over gm, and net their difference. The compression is the describing-function gm at 140 mV peak, the middle node's swing with a 100 mV input, against small signal.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| itune for 3.0 / 4.0 MHz (µA) | 8.04 / 13.8 | 12.1 / 22.0 | 6.73 / 11.4 | 6.07 / 10.3 |
-| excess phase at 3.0 / 4.0 MHz (mrad) | 2.24 / 2.31 | 2.14 / 2.20 | 2.24 / 2.30 | 2.35 / 2.42 |
-| gds/gm at 3.0 / 4.0 MHz (mrad) | 0.47 / 0.78 | 1.32 / 2.86 | 0.33 / 0.47 | 0.32 / 0.46 |
-| net phase error at 3.0 / 4.0 MHz (mrad) | 1.77 / 1.53 | 0.83 / −0.66 | 1.92 / 1.83 | 2.03 / 1.96 |
-| HD3 of one cell, 100 mV at 3.0 MHz (dBc) | −45.7 | −52.0 | −42.8 | −41.2 |
+| itune for 3.0 / 4.0 MHz (µA) | 7.82 / 13.5 | 11.4 / 20.4 | 6.69 / 11.4 | 6.00 / 10.2 |
+| excess phase at 3.0 / 4.0 MHz (mrad) | 1.51 / 1.57 | 1.40 / 1.45 | 1.44 / 1.48 | 1.65 / 1.72 |
+| gds/gm at 3.0 / 4.0 MHz (mrad) | 0.40 / 0.67 | 1.08 / 2.80 | 0.31 / 0.48 | 0.27 / 0.39 |
+| net phase error at 3.0 / 4.0 MHz (mrad) | 1.11 / 0.90 | 0.33 / −1.35 | 1.13 / 1.00 | 1.38 / 1.33 |
+| gm compression at 140 mV, 3.0 / 4.0 MHz (%) | −0.84 / −0.50 | −0.42 / −0.24 | −1.14 / −0.68 | −1.37 / −0.85 |
+| HD3 of one cell, 100 mV at 3.0 MHz (dBc) | −56.8 | −62.8 | −54.2 | −52.5 |
+| gm at 32 µA over 4 µA | 2.95 | 2.90 | 2.94 | 2.98 |
 | gm and tail, n = 6 over n = 1 | 6.00, 6.00 | 6.00, 6.00 | 6.00, 6.00 | 6.00, 6.00 |
 
-The net error stays inside the ±3 mrad that the gain window allows at every corner. The bias repair raised the drain and load cascodes' margin, which cut gds/gm by about half and moved the net error toward lag, so the gain at centre rose by about 0.1 dB. The largest loss is still at ss_hot at the 4.0 MHz current, the cell's own output conductance at high current and 125 °C. The single cell's HD3 at ff_cold is −41 dBc, while the filter's output reads about −56 dBc there, because the harmonics made at A1 and A2 are filtered by the later resonators.
+The net error stays inside the ±3 mrad that the gain window allows at every corner. The degeneration cut the excess phase from about 2.3 mrad (first cell) to about 1.5 mrad, with twice the current in wider drain cascodes, and the largest loss is still the cell's own output conductance at ss_hot at the 4.0 MHz current. The single cell's HD3 at ff_cold is −52.5 dBc against −41.2 dBc for the first cell. The tails stay linear in itune: the tuning ratio of 2.90 to 2.98 over 4 to 32 µA carries the filter's centre from at most 2.74 MHz to at least 4.63 MHz at every corner, so the steeper tail law that the plan foresaw is not needed, and the tail at 32 µA stays bounded at 1.067 times itune per unit.
 
 ## Bench traps
 
@@ -44,6 +46,8 @@ The cmfb deck first let a failed operating point pass, because in ngspice-45 `.o
 The gm_block bench first held the cell's outputs at AC ground through a 1 F capacitor. Its HD3 transient stopped with "timestep too small" at 370 ns, because the capacitor's step conductance swamps the matrix. The outputs are now held by voltage sources at the levels of a free operating point, which also measure the output current.
 
 The first planted fault, Gm2 wired uncrossed, latches every gyrator, so the function bench cannot find a tuning current and stops without a figure, which signoff does not count as a catch. The planted fault is now the end terminations sized like the gyrator cells (n = 6), which leaves a bandpass that can be tuned but spreads it: selectivity falls to 29.8 dB against the specification's 35 dB (`signoff sim` of the function bench at tt on a patched copy, schematic).
+
+Every ac run starts from the node voltages of a 20 µs power-up transient. On KLU with no bound on the step, that transient stopped with "timestep too small" on itune in one of the 16 mismatch draws at tt (sample 7, tuned to 3.0 MHz) with the degenerated cells. Bounded to 50 ns it stopped at the nominal draw at tt instead, and on the default solver at 50 ns at ss_cold, both at 4 µA just after the supply ramp. Four failing decks were rerun by hand with ngspice: KLU at a 10 ns bound ran all four, in 6 to 9 s each, and so did the default solver at 10 and 20 ns, in 6 to 30 s; a gear integration and a tuning current ramped with the supply each failed one of them. On KLU at 10 ns, though, the headroom bench's own 30 µs power-up at ff_cold and 32 µA ran on past signoff's 30-minute time-out, where the default solver took 12 s. Both power-ups now run on the default solver at 10 ns, and only the signal transients stay on KLU.
 
 `signoff sim signoff/ashtune.toml ac --corner tt` also runs the 16 mismatch samples, in parallel on every core. Design runs beside other work take `--samples 0` and `-j 1`, with their own `--out` folder.
 
@@ -93,33 +97,34 @@ After a 30 µs power-up transient the first cut kept only a few millivolts of Vd
 
 In the fix every change sits in `bias_tree`. vbpc and vbnc still come from density-ratio diodes, and an rppd resistor adds a fixed current to each (about 10 µA for vbpc and 30 µA for vbnc), which lifts the cascode gate where the tuning current is low and matters little at 32 µA. vbpd comes from a replica of the pair and its drain cascode. A replica tail feeds a follower of the pair's density whose gate sits on a divider tap (vshift, 0.347·vdd), a matched diode copies vshift, and a diode-connected cascode at a quarter of the cascodes' density sets vbpd one cascode VSG below it. The sink on vbpd runs at a sixteenth of the loads' density from its own uncascoded reference. vcm rose from 0.27·vdd to 0.32·vdd (0.96 to 1.15 V).
 
-`make headroom` runs the `headroom` bench at the four corners on the schematic. The bench reads vds and vdss of the PSP device inside every kit transistor at the end of the transient, at the tuning currents that set 3.0, 3.5 and 4.0 MHz and at 4 and 32 µA. Each cell below gives the least margin in mV over the three tuning currents, with the centre and the device (path below `xdut.xfilter`) where it falls, then the margins at 4 µA and 32 µA.
+`make headroom` runs the `headroom` bench at the four corners on the schematic. The bench reads vds and vdss of the PSP device inside every kit transistor at the end of the transient, at the tuning currents that set 3.0, 3.5 and 4.0 MHz and at 4 and 32 µA. Each cell below gives the least margin in mV over the three tuning currents, with the centre and the device (path below `xdut.xfilter`) where it falls, then the margins at 4 µA and 32 µA. The degeneration devices work in triode by design, so their group reads how far below vdss they sit. The figures are from `signoff sim build/dev/ashtune.toml headroom --corner C --schematic -j 1` at each corner on the degenerated cell, with the benches of commit 8ef0976. Where two devices tie, the one named is either.
 
 | Group | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bias tree | 142 (3.5, xbias.xref); 151 / 159 | 107 (4.0, xbias.xdsink); 132 / 75 | 114 (4.0, xbias.xdsink); 121 / 29 | 160 (4.0, xbias.xref); 170 / 165 |
-| gm tail | 144 (3.5, xres1.xgm1.xtail); 154 / 160 | 131 (3.0, xterm1.xtail); 135 / 157 | 116 (3.5, xres1.xgm1.xtail); 122 / 133 | 163 (4.0, xres1.xgm1.xtail); 173 / 168 |
-| gm tail cascode | 865 (4.0, xterm1.xtailc); 1070 / 583 | 351 (4.0, xres1.xgm1.xtailc); 845 / 246 | 628 (4.0, xterm1.xtailc); 819 / 363 | 1228 (4.0, xres1.xgm1.xtailc); 1316 / 900 |
-| input pair | 247 (4.0, xgin.xinp); 253 / 221 | 160 (4.0, xgin.xinp); 174 / 149 | 348 (4.0, xgin.xinp); 364 / 310 | 276 (4.0, xgin.xinp); 279 / 245 |
-| drain cascode | 184 (3.0, xgin.xcasp); 180 / 190 | 177 (3.0, xgin.xcasn); 162 / 189 | 228 (3.0, xgin.xcasn); 224 / 241 | 182 (3.0, xgin.xcasn); 182 / 180 |
-| load | 198 (4.0, xgin.xloadn); 285 / 131 | 123 (4.0, xterm1.xloadn); 271 / 107 | 149 (4.0, xgin.xloadn); 225 / 92 | 259 (4.0, xres1.xgm2.xloadn); 307 / 154 |
-| load cascode | 445 (4.0, xres1.xgm1.xlcasn); 473 / 366 | 204 (4.0, xres3.xgm2.xlcasn); 314 / 168 | 453 (4.0, xres2.xgm2.xlcasn); 485 / 374 | 589 (4.0, xres2.xgm2.xlcasn); 595 / 513 |
-| dda tail | 144 (3.5, xres1.xcmfb2.xtaila); 154 / 160 | 131 (3.0, xres1.xcmfb2.xtaila); 135 / 157 | 116 (3.5, xres1.xcmfb2.xtaila); 122 / 133 | 163 (4.0, xres1.xcmfb2.xtaila); 173 / 168 |
-| dda tail cascode | 881 (4.0, xres1.xcmfb2.xtailac); 1081 / 608 | 380 (4.0, xres1.xcmfb2.xtailac); 857 / 279 | 644 (4.0, xres1.xcmfb2.xtailac); 831 / 386 | 1241 (4.0, xres1.xcmfb2.xtailac); 1327 / 922 |
-| dda sense pair | 869 (4.0, xres1.xcmfb2.xrefp); 926 / 797 | 664 (4.0, xres1.xcmfb2.xrefp); 792 / 638 | 828 (4.0, xres1.xcmfb2.xrefp); 883 / 762 | 1008 (4.0, xres1.xcmfb2.xrefp); 1036 / 919 |
-| dda diode | 597 (3.0, xres2.xcmfb2.xdiode); 564 / 689 | 590 (3.0, xres3.xcmfb2.xdiode); 500 / 669 | 700 (3.0, xres3.xcmfb2.xdiode); 673 / 779 | 586 (3.0, xres2.xcmfb2.xdiode); 579 / 678 |
-| follower source | 1414 (4.0, xout.xbiasp); 1516 / 1297 | 1127 (4.0, xout.xbiasp); 1355 / 1086 | 1105 (4.0, xout.xbiasp); 1196 / 997 | 1683 (4.0, xout.xbiasp); 1730 / 1541 |
-| follower | 1581 (3.0, xout.xfollowp); 1551 / 1659 | 1427 (3.0, xout.xfollowp); 1346 / 1494 | 1639 (3.0, xout.xfollown); 1615 / 1705 | 1688 (3.0, xout.xfollowp); 1682 / 1766 |
+| bias tree | 142 (3.5, xbias.xref); 151 / 159 | 128 (3.0, xbias.xref); 132 / 141 | 115 (3.5, xbias.xref); 121 / 92 | 160 (4.0, xbias.xref); 170 / 165 |
+| gm tail | 143 (4.0, xres1.xgm1.xtailp); 153 / 159 | 129 (3.0, xres1.xgm1.xtailp); 134 / 154 | 116 (3.5, xres1.xgm1.xtailp); 122 / 132 | 163 (4.0, xres1.xgm1.xtailp); 173 / 167 |
+| gm tail cascode | 740 (4.0, xres1.xgm1.xtailcp); 953 / 412 | 236 (4.0, xres1.xgm1.xtailcp); 731 / 62 | 511 (4.0, xres1.xgm1.xtailcn); 715 / 204 | 1102 (4.0, xres1.xgm1.xtailcp); 1195 / 733 |
+| input pair | 295 (3.0, xterm1.xinp); 287 / 296 | 239 (3.0, xgin.xinp); 217 / 242 | 398 (4.0, xgin.xinp); 398 / 384 | 309 (3.0, xterm1.xinn); 308 / 308 |
+| degeneration in triode | −277 (4.0, xres1.xgm1.xdegn); −187 / −412 | −419 (4.0, xres1.xgm1.xdegp); −224 / −489 | −255 (4.0, xres1.xgm1.xdegp); −168 / −383 | −205 (4.0, xres1.xgm1.xdegn); −163 / −364 |
+| drain cascode | 185 (3.0, xterm1.xcasn); 180 / 188 | 175 (3.0, xterm1.xcasn); 159 / 175 | 224 (3.0, xgin.xcasp); 220 / 229 | 185 (3.0, xterm1.xcasn); 185 / 184 |
+| load | 170 (4.0, xres1.xgm2.xloadn); 301 / 45 | 61 (4.0, xterm1.xloadn); 292 / 10 | 99 (4.0, xgin.xloadn); 220 / −12 | 244 (4.0, xgin.xloadn); 315 / 65 |
+| load cascode | 428 (4.0, xres2.xgm2.xlcasn); 464 / 329 | 163 (4.0, xres1.xgm1.xlcasn); 287 / 105 | 449 (4.0, xres1.xgm1.xlcasp); 488 / 356 | 593 (4.0, xres2.xgm2.xlcasp); 602 / 500 |
+| dda tail | 144 (4.0, xres1.xcmfb2.xtaila); 153 / 160 | 130 (3.0, xres1.xcmfb2.xtaila); 135 / 157 | 116 (3.5, xres1.xcmfb2.xtaila); 122 / 132 | 163 (4.0, xres1.xcmfb2.xtaila); 173 / 167 |
+| dda tail cascode | 811 (4.0, xres1.xcmfb2.xtailac); 999 / 522 | 347 (4.0, xres1.xcmfb2.xtailac); 782 / 196 | 576 (4.0, xres1.xcmfb2.xtailbc); 757 / 307 | 1157 (4.0, xres1.xcmfb2.xtailac); 1239 / 831 |
+| dda sense pair | 838 (4.0, xres1.xcmfb2.xrefn); 934 / 706 | 560 (4.0, xres1.xcmfb2.xrefp); 775 / 489 | 800 (4.0, xres1.xcmfb2.xrefp); 891 / 681 | 1016 (4.0, xres1.xcmfb2.xrefn); 1061 / 863 |
+| dda diode | 635 (3.0, xres2.xcmfb2.xdiode); 600 / 754 | 647 (3.0, xres2.xcmfb2.xdiode); 548 / 758 | 732 (3.0, xres1.xcmfb1.xdiode); 702 / 835 | 614 (3.0, xres1.xcmfb1.xdiode); 607 / 730 |
+| follower source | 1337 (4.0, xout.xbiasp); 1435 / 1208 | 1064 (4.0, xout.xbiasp); 1280 / 994 | 1033 (4.0, xout.xbiasp); 1123 / 913 | 1597 (4.0, xout.xbiasn); 1642 / 1448 |
+| follower | 1661 (3.0, xout.xfollowp); 1633 / 1748 | 1498 (3.0, xout.xfollowp); 1421 / 1585 | 1712 (3.0, xout.xfollowp); 1688 / 1789 | 1776 (3.0, xout.xfollown); 1770 / 1859 |
 
-Every device keeps at least 107 mV at the tuning currents and stays in saturation at 4 and 32 µA, where the least margin is 29 mV (the vbpd sink at ss_cold and 32 µA). The tuning currents were 7.77, 10.29 and 13.24 µA at tt, 14.0, 19.2 and 25.7 µA at ss_hot, 7.71, 10.21 and 13.11 µA at ss_cold, and 4.86, 6.41 and 8.17 µA at ff_cold. PSP reports vds after its own exchange of source and drain, so a device that conducted backwards would read as saturated, and the bench does not check the orientation. The margins at the crossings are in `doc/crossings.md`.
+Every device that should be saturated keeps at least 61 mV at the tuning currents (the bottom NMOS load of a termination at ss_hot tuned to 4.0 MHz). At 32 µA the bottom loads are the limit: 45 mV at tt, 10 mV at ss_hot, 65 mV at ff_cold, and 12 mV into triode at ss_cold, with the tail cascodes at 62 mV at ss_hot. The filter still tunes there (centre at 32 µA of 6.27 MHz at ss_cold, ac bench), but its gm at 32 µA rests partly on a load in triode, so the top of the tuning range is the first place the degenerated cell runs out of room. The tuning currents were 7.37, 9.79 and 12.6 µA at tt, 12.8, 17.4 and 23.0 µA at ss_hot, 7.37, 9.83 and 12.7 µA at ss_cold, and 4.67, 6.17 and 7.88 µA at ff_cold. PSP reports vds after its own exchange of source and drain, so a device that conducted backwards would read as saturated, and the bench does not check the orientation. The margins at the crossings in `doc/crossings.md` were run on the first cell and have not been run again on the degenerated one.
 
 The bench finds its devices by their schematic names, so `make headroom` runs it with `--schematic`. With the extracted core in place the devices inside the core are renumbered and the bench stops with "no device group".
 
 ## Characterising the model
 
-The `model` bench takes every parameter of `model/gm_cell.va` from runs of one `gm_core` with its outputs held at vcm by voltage sources, so that nothing but the cell itself is on its outputs. Its DDA senses a copy of the held levels through its own sources and drives the cell's load gates, which keeps the loads at the operating point of the closed loop and reads the DDA's gate admittance apart from the cell's. The n = 6, 2 and 1 cells are characterised each at the tuning current of the run, and the follower pair into its 2 pF load. The model filter then carries the kit's capacitors once, the cells' own C_in and C_out, and the DDA and follower gates once per node.
+The `model` bench takes every parameter of `model/gm_cell.va` from runs of one `gm_core` with its outputs held at vcm by voltage sources, so that nothing but the cell itself is on its outputs. Its DDA senses a copy of the held levels through its own sources and drives the cell's load gates, which keeps the loads at the operating point of the closed loop and reads the DDA's gate admittance apart from the cell's. The n = 6, 4 and 2 cells (gyrators, input and terminations) are characterised each at the tuning current of the run, with inputs and outputs at the level that a free operating point of one cell gives its nodes, and the follower pair into its 2 pF load. The DDAs hold the nodes about 9 mV above vcm, and the degeneration's gates sit on vcm, so a cell held at vcm itself had up to 2.7% less gm than in the filter. The model filter then carries the kit's capacitors once, the cells' own C_in and C_out, and the DDA and follower gates once per node.
 
-The model's centre is within 0.7% of the transistors' (extracted core) at both tuning ends and all four corners (`signoff sim signoff/ashtune.toml model --corner C --samples 0` at each corner). The model leaves out the extracted wiring of the core, about 47 fF on each A and B node, which puts its centre about 0.2% high.
+The model's centre is within 0.59% of the transistors' (extracted core) at both tuning ends and all four corners, 0.47 to 0.59% over the corners (`signoff sim build/dev/ashtune.toml model --corner C --samples 0 -j 1` at each corner on commit fbceaa9). The model leaves out the extracted wiring of the core, about 47 fF on each A and B node, which puts its centre about 0.2% high.
 
 The follower's third harmonic at 1 MHz lay in quadrature with the fundamental at every level, so the first extraction of the odd terms, which took the sign from the harmonic's phase, stopped. At 1 MHz the harmonic is dynamic, the nonlinear junction and gate capacitance charged through the follower's output resistance. The odd terms of every cell and of the follower now come from a DC transfer sweep instead (see below), which gives a fit whatever the phase of the harmonic.
 
@@ -127,15 +132,15 @@ After two `ac` runs in one deck, ngspice names the spectrum of a following `.noi
 
 ## Odd terms and dynamic range
 
-The model's odd terms up to the seventh order come from a DC sweep of the differential input of each held cell (n = 6, 2 and 1) and of the follower pair, in a deck of its own, 80 steps each side. The fitted range is ±0.4 V peak differential at the input of every cell and ±0.8 V at the follower. It covers a 300 mV blocker plus a 100 mV carrier at the input cell and about 2.8 times the 140 mV that the middle node swings with a 100 mV carrier, and the follower is linear to ±1.2 V. At the configured reltol of 1e-4 Newton left steps of about 3e-10 A in the swept current, a few percent of a cell's cubic at ss_hot, so the sweep runs at 1e-6.
+The model's odd terms up to the seventh order come from a DC sweep of the differential input of each held cell (n = 6, 4 and 2) and of the follower pair, in a deck of its own, 80 steps each side. The fitted range is ±0.4 V peak differential at the input of every cell and ±0.8 V at the follower. It covers a 300 mV blocker plus a 100 mV carrier at the input cell and about 2.8 times the 140 mV that the middle node swings with a 100 mV carrier, and the follower is linear to ±1.2 V. At the configured reltol of 1e-4 Newton left steps of about 3e-10 A in the swept current, a few percent of a cell's cubic at ss_hot, so the sweep runs at 1e-6.
 
 A single least-squares fit of gm·v + g3·v³ + g5·v⁵ + g7·v⁷ over ±0.4 V got the small-signal cubic wrong where the pair steers most of its tail inside the range: against a fit over ±60 mV, g3/gm was off by 8.1% at ff_cold at the current that tunes 3.0 MHz, 2.6 to 2.8% at ff_cold tuned to 4.0 MHz and at ss_cold tuned to 3.0 MHz, and 1.3% at tt tuned to 3.0 MHz. gm and g3 are now fitted over the inner quarter (±0.1 V), and g5 and g7 over the whole range with those two held. The cubic then agrees with the ±60 mV fit within 0.01% at every corner, at the cost of a poorer large-signal fit whose largest error is 0.86% of the cell's largest current at ff_cold, 0.10% at ss_cold, 0.04% at tt and under 0.001% at ss_hot. The `model` bench prints the worst of these as `odd_fit_residual_pct`.
 
 Every model transient saves the largest differential swing at the input of each model cell, and the level searches never accept a level that takes a cell beyond its fitted range. The records of `make twotone` flag each row that does.
 
-The dynamic range is the rms of one of two equal tones at fc ± 1.25% of the target (3.95 and 4.05 MHz tuned to 4.0 MHz) at the level where the larger in-band third-order product reaches −40 dBc, over the input-referred noise integrated over the −3 dB band at the same tuning. The transient starts its record 15 µs after the tones start, because their start rings down with about 2 µs tuned to 3.0 MHz and moved the products by 0.3 dB at 7 µs. With the first definition, by the output HD3 of one tone, the range was never reached, because the last resonator filters the harmonic and the filter limits first. With the two-tone definition the model bench gave 38.2, 40.9, 39.1 and 36.2 dB tuned to 4.0 MHz at tt, ss_hot, ss_cold and ff_cold, and 36.3, 38.7, 37.1 and 34.3 dB tuned to 3.0 MHz (`signoff sim` of the model bench at each corner, model on the extracted core's cells).
+The dynamic range is the rms of one of two equal tones at fc ± 1.25% of the target (3.95 and 4.05 MHz tuned to 4.0 MHz) at the level where the larger in-band third-order product reaches −40 dBc, over the input-referred noise integrated over the −3 dB band at the same tuning. The transient starts its record 15 µs after the tones start, because their start rings down with about 2 µs tuned to 3.0 MHz and moved the products by 0.3 dB at 7 µs. With the first definition, by the output HD3 of one tone, the range was never reached, because the last resonator filters the harmonic and the filter limits first. With the two-tone definition the model bench gave 38.2, 40.9, 39.1 and 36.2 dB tuned to 4.0 MHz at tt, ss_hot, ss_cold and ff_cold, and 36.3, 38.7, 37.1 and 34.3 dB tuned to 3.0 MHz, with the first cell (`signoff sim` of the model bench at each corner, model on the extracted core's cells). With the degenerated cells it gives 41.2, 44.2, 42.1 and 39.0 dB tuned to 4.0 MHz and 39.1, 41.8, 40.0 and 37.1 dB tuned to 3.0 MHz (same run as the centres above): the product's level rose from 16.7 to 32.6 mV per tone at tt tuned to 4.0 MHz, and the input noise from 146 to 201 µV, so the range gained about 3 dB where the linearity alone would have given 6. The attempts at the project's 42 dB are in `doc/attempts/`.
 
-The single-tone 1 dB compression point at ss_hot tuned to 4.0 MHz lies beyond the fitted range: the model compresses only 0.25 dB at 266 mV, where the middle node reaches 0.4 V. The bench then prints a plain line and leaves `level_1db_4m0_mv` out, so that the agreement figures of the same run stand, and `compression_point_4m0` reads not measured at that corner.
+Where the single-tone 1 dB compression point lies beyond the fitted range, the bench prints a plain line and leaves `level_1db_4m0_mv` or `level_1db_3m0_mv` out, so that the agreement figures of the same run stand, and the printed row reads not measured at that corner. With the first cell this happened only at ss_hot tuned to 4.0 MHz (0.25 dB at 266 mV). With the degenerated cells it happens tuned to 4.0 MHz at tt (0.16 dB at 257 mV), ss_hot and ss_cold, and tuned to 3.0 MHz at tt (0.68 dB at 267 mV) and ss_hot; the point is 264 mV tuned to 4.0 MHz at ff_cold and 268 and 209 mV tuned to 3.0 MHz at ss_cold and ff_cold.
 
 Against the transistors at tt (tuned to 3.5 MHz, tones at 3.45 and 3.55 MHz) the model's IM3 is −46.66, −34.68 and −18.64 dBc at 10, 20 and 50 mV per tone, where the transistors give −46.72, −34.74 and −18.66 dBc (`make twotone`, records `im3_model_tt.txt` and `im3_transistors_tt.txt`). Both records start 15 µs after power-up, since at 10 µs the start-up ringing still moved the 10 mV products by 0.05 dB. The cells' cubic acts on the resonators' circulating currents, which are about Qe = 6 times the input current, and the products fall in the passband, where the filter does not reject them.
 
@@ -145,11 +150,11 @@ A slip inside `gm_core` is characterised into the model as well and leaves the a
 
 ## Linearity benches
 
-The hd3 bench takes the AM-PM and the compression from its 100 mV record at no extra transient. The small-signal reference is one ac point at exactly the tone's frequency, written by every ac run of the tuning search, because the sweep's grid is 1.2% wide and the phase near the centre moves about 13° for each 1% of frequency. The transient's phasor is referred back to time zero before it is compared, since the tone record starts one time step after a whole number of cycles, which alone is worth 1.8° at 200 samples a cycle. At tt the 100 mV carrier lags its small-signal phase by 32.4° tuned to 3.0 MHz and 19.1° tuned to 4.0 MHz, and its gain is 0.066 and 0.028 dB lower (`signoff sim signoff/ashtune.toml hd3 --corner tt --samples 0`, extracted core).
+The hd3 bench takes the AM-PM and the compression from its 100 mV record at no extra transient. The small-signal reference is one ac point at exactly the tone's frequency, written by every ac run of the tuning search, because the sweep's grid is 1.2% wide and the phase near the centre moves about 13° for each 1% of frequency. The transient's phasor is referred back to time zero before it is compared, since the tone record starts one time step after a whole number of cycles, which alone is worth 1.8° at 200 samples a cycle. With the first cell, at tt the 100 mV carrier lagged its small-signal phase by 32.4° tuned to 3.0 MHz and 19.1° tuned to 4.0 MHz, and its gain was 0.066 and 0.028 dB lower (`signoff sim signoff/ashtune.toml hd3 --corner tt --samples 0`, extracted core). With the degenerated cells it lags by 8.1° and 4.9° and its gain moves by 0.004 and 0.002 dB (`signoff sim build/dev/ashtune.toml hd3 --corner tt --samples 0 -j 1`, commit fbceaa9, extracted core).
 
-The blocker bench runs four transients of 22 µs from power-up at a 5 ns step. Its phasors are taken over 12 to 22 µs and checked against 10 to 20 µs, seven carrier cycles earlier, and the bench stops when the two differ by more than 0.01 dB or 0.1°. The largest drift seen was 0.0007 dB and 0.013° (the out-of-band product at ss_cold). At tt a 2 ns step moved no figure by more than 0.01 dB, 0.01° or 0.4% of the product. The bench took 346 s of CPU at ss_cold (about 60 s for each transient and 100 s for the tuning search) and 142 s at tt, with `-j 1` (`signoff sim` of the blocker bench, extracted core, timed with `/usr/bin/time`).
+The blocker bench runs four transients of 26 µs from power-up at a 5 ns step. Its phasors are taken over 16 to 26 µs and checked against 14 to 24 µs, seven carrier cycles earlier (first 12 to 22 and 10 to 20 µs, moved out by 4 µs because the attenuators' gates settle slowest at ss_cold), and the bench stops when the two differ by more than 0.01 dB or 0.1°. With the first cell the largest drift seen was 0.0007 dB and 0.013° (the out-of-band product at ss_cold). At tt a 2 ns step moved no figure by more than 0.01 dB, 0.01° or 0.4% of the product. With the first cell the bench took 346 s of CPU at ss_cold (about 60 s for each transient and 100 s for the tuning search) and 142 s at tt, with `-j 1` (`signoff sim` of the blocker bench, extracted core, timed with `/usr/bin/time`).
 
-The blocker goals compare the carrier with a blocker against the carrier alone at the same 50 mV. The carrier alone already lags its small-signal phase by 7.2° at tt, because the gyrator cells compress on it, and with the 1.8 MHz blocker it lags by 12.9° (the records of a `signoff sim` run of the blocker bench at tt, read once against the ac point at exactly 3.5 MHz outside the bench, extracted core). Against the carrier alone the blocker therefore moves the phase by only −5.7°, while it costs 2.2 dB of gain. The blockers at 1.8 and 6.9 MHz replace the 1.75 and 7.0 MHz of the first blocking sweep, which are harmonics of the carrier and put higher-order products coherently on it.
+The blocker goals compare the carrier with a blocker against the carrier alone at the same 50 mV. With the first cell, the carrier alone already lagged its small-signal phase by 7.2° at tt, because the gyrator cells compress on it, and with the 1.8 MHz blocker it lags by 12.9° (the records of a `signoff sim` run of the blocker bench at tt, read once against the ac point at exactly 3.5 MHz outside the bench, extracted core). Against the carrier alone the blocker therefore moves the phase by only −5.7°, while it costs 2.2 dB of gain. With the degenerated cells and attenuated end cells the blocker at 1.8 MHz moves the carrier by −0.15 dB and −2.4° at tt and by −0.31 dB and −4.7° at ff_cold (`signoff sim build/dev/ashtune.toml blocker --corner C --samples 0 -j 1`, commit fbceaa9, extracted core). The blockers at 1.8 and 6.9 MHz replace the 1.75 and 7.0 MHz of the first blocking sweep, which are harmonics of the carrier and put higher-order products coherently on it.
 
 ## Degenerated transconductor
 
@@ -177,6 +182,8 @@ The first filter with the new cell had every node stuck near vdd at tt. The load
 At ss_hot the bottom NMOS load fell into triode from 3.5 MHz up (−102 mV of margin tuned to 4.0 MHz, `signoff sim` of the headroom bench, schematic), and the gain at centre tuned to 4.0 MHz was −2.74 dB. A narrower vbnc diode (1.5 µm) pushed the load cascode 48 mV into triode instead, so the diode was set to 2 µm and vcm was raised from 0.32·vdd to 0.345·vdd, with vshift moved alike. The NMOS stack then keeps 44 mV and 93 mV tuned to 4.0 MHz at ss_hot, and the tail cascodes give up the difference.
 
 The gain at ss_hot tuned to 4.0 MHz was still −2.62 dB. `gm_block` at ss_hot gave gds/gm of 8.9 mrad, three times the first cell's. At twice the current the 3 µm drain cascodes had an intrinsic gain of 17.6 and the pair's source-degenerated output resistance was 40 kΩ (operating point of the gm_block deck). Drain cascodes of 6 µm and load cascodes of 8 µm/2 µm brought gds/gm to 2.8 mrad and the gain to −0.84 dB. Drain cascodes of 0.8 µm were also tried and put the pair into triode, so the cell's gm could not reach the 4.0 MHz target.
+
+The headroom bench, run again on the finished cell at 4 and 32 µA, found the bottom NMOS load 12 mV into triode at ss_cold and 32 µA and 10 mV from it at ss_hot (`signoff sim` of the headroom bench at each corner, schematic). The vbnc diode carries one unit plus a fixed 30 µA, so its density over the loads' falls as the tuning current rises, and with it the loads' drain voltage. Narrowing the diode from 2 µm to 1.7 µm lifts vbnc most where the current is highest: in a scratch copy the loads kept 38 mV at ss_cold and 85 mV at ss_hot at 32 µA, the load cascodes 19 mV at ss_hot, and the least margin at the tuning currents rose from 61 to 88 mV (same bench); 1.5 µm put the load cascodes 47 mV into triode at ss_hot. With 1.7 µm, though, the cmfb deck's operating point at ss_cold and 4 µA no longer converged: Newton, gmin and source stepping all failed, also with more iterations (itl1 up to 1000), more gmin and source steps or KLU, while a gmin of 1e-10 or a 10 GΩ rshunt converged only some of the points. With the 2 µm diode the same operating point already took 134 s against about 25 s at the other corners. A transient operating point, which the deck turns off on purpose, left every common-mode loop without a 0 dB crossing. The diode stays at 2 µm, and the load's 12 mV of triode at ss_cold and 32 µA stays open in `signoff/pending` (`headroom_32u`); the centre there is still 6.27 MHz against the specification's 4.0 MHz.
 
 The attenuators' gates are biased to vcm through rhigh. With 2 MΩ their common mode settled with 2.4 µs after power-up, and the blocker bench at ff_cold stopped because the carrier still moved 0.015 dB between its two windows. 1 MΩ settles with 1.2 µs, and its 130 kHz corner adds about 1% to the susceptance of the end nodes at 3 MHz.
 
