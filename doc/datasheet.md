@@ -54,7 +54,7 @@ The lines are the Verilog-A model over 16 currents from 4 to 32 µA and the poin
 
 ## Characteristics
 
-Min and max are the least and greatest value over the four corners, or over the 16 mismatch samples at tt where the row says so, and typ is the value at tt. A row judged at one corner only shows its value there. The table is made by `make datasheet` from the values of `signoff sim` runs of every bench of `signoff/ashtune.toml` at its corners on revision 8ef0976 on 2026-12-23 (the ac bench at tt with its 16 mismatch samples), gathered into one values file, with the specification's rows first and the project's own rows after them. A row marked stretch gates nothing, and a stretch row without a limit is printed only. The From column of each transistor row comes from the run itself: every transistor bench prints whether the gyrator core of its netlist was the merged extraction, which stood in all three resonator positions, while the other blocks were schematic (sg13_hv devices with junction areas and estimated wire loads). signoff's own table calls these rows "met on the schematic", because their benches also hold cells that are not drawn. The model rows compare the model filter with the transistors at the same corner. The 1 dB compression point lies beyond the model's fitted range tuned to 4.0 MHz at tt, ss_hot and ss_cold and tuned to 3.0 MHz at tt and ss_hot: the model compresses less than 1 dB up to the edge of the range its odd terms are fitted to (0.16 dB at 257 mV at tt tuned to 4.0 MHz), so signoff keeps no value there. ff_cold is the corner at 3.6 V, where the supply power at 32 µA is greatest.
+Min and max are the least and greatest value over the four corners, or over the 16 mismatch samples at tt where the row says so, and typ is the value at tt. A row judged at one corner only shows its value there. The table is made by `make datasheet` from the values of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision f8a0886 on 2026-12-23, with the specification's rows first and the project's own rows after them. A row marked stretch gates nothing, and a stretch row without a limit is printed only. The From column of each transistor row comes from the run itself: every transistor bench prints whether the gyrator core of its netlist was the merged extraction, which stood in all three resonator positions, while the other blocks were schematic (sg13_hv devices with junction areas and estimated wire loads). signoff's own table calls these rows "met on the schematic", because their benches also hold cells that are not drawn. The model rows compare the model filter with the transistors at the same corner. The 1 dB compression point lies beyond the model's fitted range tuned to 4.0 MHz at tt, ss_hot and ss_cold and tuned to 3.0 MHz at tt and ss_hot: the model compresses less than 1 dB up to the edge of the range its odd terms are fitted to (0.16 dB at 257 mV at tt tuned to 4.0 MHz), and signoff keeps no value for a row that a corner leaves without one; the model bench gave 264 mV tuned to 4.0 MHz at ff_cold and 268 and 209 mV tuned to 3.0 MHz at ss_cold and ff_cold. ff_cold is the corner at 3.6 V, where the supply power at 32 µA is greatest.
 
 Over 16 mismatch samples at ff_cold the gain at centre stays between −1.20 and −0.66 dB tuned to 3.0 MHz and between −1.00 and −0.65 dB tuned to 4.0 MHz (`make mismatch`, record `records/mismatch_ff_cold.txt`).
 
@@ -86,7 +86,7 @@ Over 16 mismatch samples at ff_cold the gain at centre stays between −1.20 and
 | dynamic range, tuned to 4.0 MHz (stretch) | 39.0 | 41.2 | 44.2 | ≥ 54.0 | dB | model |
 | HD3, 200 mV peak differential at centre, tuned to 3.0 MHz (stretch) | −68.4 | −61.2 | −57.8 | ≤ −40.0 | dBc | transistors, extracted core |
 | HD3, 200 mV peak differential at centre, tuned to 4.0 MHz (stretch) | −75.4 | −65.0 | −60.2 | ≤ −40.0 | dBc | transistors, extracted core |
-| drawn gyrator core, bounding box (stretch) | not measured | | | none | um2 | layout |
+| drawn gyrator core, bounding box (stretch) | 21230 |  | 21230 | none | um2 | layout |
 | supply power with a 100 mV tone, tuned to 4.0 MHz (stretch) | 3.91 | 5.37 | 8.54 | none | mW | transistors, extracted core |
 | supply current with a 100 mV tone, tuned to 4.0 MHz (stretch) | 1.09 | 1.63 | 2.85 | none | mA | transistors, extracted core |
 | supply power without signal at 32 uA tuning (stretch) | 11.7 | 12.9 | 14.3 | none | mW | transistors, extracted core |
@@ -104,8 +104,8 @@ Over 16 mismatch samples at ff_cold the gain at centre stays between −1.20 and
 | gain at centre inside the goal window, tuned to 4.0 MHz | −1.49 | −0.80 | −0.72 | −2.00 to 0.00 | dB | transistors, extracted core |
 | two-tone dynamic range, tuned to 4.0 MHz (stretch) | 39.0 | 41.2 | 44.2 | ≥ 42.0 | dB | model |
 | two-tone dynamic range, tuned to 3.0 MHz (stretch) | 37.1 | 39.1 | 41.8 | ≥ 42.0 | dB | model |
-| input of 1 dB single-tone compression, tuned to 4.0 MHz (stretch) | 264 |  | 264 | none | mV | model |
-| input of 1 dB single-tone compression, tuned to 3.0 MHz (stretch) | 209 |  | 268 | none | mV | model |
+| input of 1 dB single-tone compression, tuned to 4.0 MHz (stretch) | not measured | | | none | mV | model |
+| input of 1 dB single-tone compression, tuned to 3.0 MHz (stretch) | not measured | | | none | mV | model |
 | model minus transistor gain at centre, tuned to 3.0 MHz (stretch) | 0.16 | 0.18 | 0.21 | none | dB | model |
 | model minus transistor gain at centre, tuned to 4.0 MHz (stretch) | 0.17 | 0.19 | 0.22 | none | dB | model |
 | model minus transistor -3 dB bandwidth, tuned to 3.0 MHz (stretch) | 0.13 | 0.14 | 0.15 | none | % | model |
