@@ -138,7 +138,7 @@ A single least-squares fit of gm·v + g3·v³ + g5·v⁵ + g7·v⁷ over ±0.4 V
 
 Every model transient saves the largest differential swing at the input of each model cell, and the level searches never accept a level that takes a cell beyond its fitted range. The records of `make twotone` flag each row that does.
 
-The dynamic range is the rms of one of two equal tones at fc ± 1.25% of the target (3.95 and 4.05 MHz tuned to 4.0 MHz) at the level where the larger in-band third-order product reaches −40 dBc, over the input-referred noise integrated over the −3 dB band at the same tuning. The transient starts its record 15 µs after the tones start, because their start rings down with about 2 µs tuned to 3.0 MHz and moved the products by 0.3 dB at 7 µs. With the first definition, by the output HD3 of one tone, the range was never reached, because the last resonator filters the harmonic and the filter limits first. With the two-tone definition the model bench gave 38.2, 40.9, 39.1 and 36.2 dB tuned to 4.0 MHz at tt, ss_hot, ss_cold and ff_cold, and 36.3, 38.7, 37.1 and 34.3 dB tuned to 3.0 MHz, with the first cell (`signoff sim` of the model bench at each corner, model on the extracted core's cells). With the degenerated cells it gives 41.2, 44.2, 42.1 and 39.0 dB tuned to 4.0 MHz and 39.1, 41.8, 40.0 and 37.1 dB tuned to 3.0 MHz (same run as the centres above): the product's level rose from 16.7 to 32.6 mV per tone at tt tuned to 4.0 MHz, and the input noise from 146 to 201 µV, so the range gained about 3 dB where the linearity alone would have given 6. The attempts at the project's 42 dB are in `doc/attempts/`.
+The dynamic range is the rms of one of two equal tones at fc ± 1.25% of the target (3.95 and 4.05 MHz tuned to 4.0 MHz) at the level where the larger in-band third-order product reaches −40 dBc, over the input-referred noise integrated over the −3 dB band at the same tuning. The transient starts its record 15 µs after the tones start, because their start rings down with about 2 µs tuned to 3.0 MHz and moved the products by 0.3 dB at 7 µs. With the first definition, by the output HD3 of one tone, the range was never reached, because the last resonator filters the harmonic and the filter limits first. With the two-tone definition the model bench gave 38.2, 40.9, 39.1 and 36.2 dB tuned to 4.0 MHz at tt, ss_hot, ss_cold and ff_cold, and 36.3, 38.7, 37.1 and 34.3 dB tuned to 3.0 MHz, with the first cell (`signoff sim` of the model bench at each corner, model on the extracted core's cells). With the degenerated cells it gives 41.2, 44.2, 42.1 and 39.0 dB tuned to 4.0 MHz and 39.1, 41.8, 40.0 and 37.1 dB tuned to 3.0 MHz (same run as the centres above): the product's level rose from 16.7 to 32.6 mV per tone at tt tuned to 4.0 MHz, and the input noise from 146 to 201 µV, so the range gained about 3 dB where the linearity alone would have given 6. The attempts at the project's 42 dB are in `doc/attempts/`. Narrowing the bottom NMOS loads to cut their noise failed twice in scratch copies (`signoff sim` of the model bench, schematic core): at 2 µm per unit the filter lost its passband at 32 µA at tt (not analysed further), and at 3 µm the noise fell only 2% while the product's level fell more, and the centre at 4 µA rose to 3.07 MHz at ff_cold, over the specification's 3.0 MHz. The loads stay at 4 µm.
 
 Where the single-tone 1 dB compression point lies beyond the fitted range, the bench prints a plain line and leaves `level_1db_4m0_mv` or `level_1db_3m0_mv` out, so that the agreement figures of the same run stand, and the printed row reads not measured at that corner. With the first cell this happened only at ss_hot tuned to 4.0 MHz (0.25 dB at 266 mV). With the degenerated cells it happens tuned to 4.0 MHz at tt (0.16 dB at 257 mV), ss_hot and ss_cold, and tuned to 3.0 MHz at tt (0.68 dB at 267 mV) and ss_hot; the point is 264 mV tuned to 4.0 MHz at ff_cold and 268 and 209 mV tuned to 3.0 MHz at ss_cold and ff_cold.
 
