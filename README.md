@@ -84,7 +84,7 @@ The model's centre agrees with the transistors' (extracted core) within 0.51, 0.
 
 The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the `.ci/run` of revision f8a0886: zero DRC errors, an LVS match of 46 devices and 15 ports, the planted fault of the core (the pair of Gm2 uncrossed) caught by LVS, and the resonance of one core with the filter's node capacitance at 32 µA of 6.23, 4.57, 6.19 and 8.06 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). Both configurations end in SIGNOFF PASS. The core covers 21230 µm² (the stretch row `core_area`), twice the first cell's core.
 
-The whole `.ci/run` of revision f8a0886 took 18 min 48 s of wall time on 8 cores from a clean clone with an empty HOME; signoff's spec check of the filter took 738 s of it and the planted faults 361 s.
+The whole `.ci/run` of revision f8a0886 took 18 min 48 s of wall time on 8 cores from a clean clone with an empty HOME; signoff's spec check of the filter took 738 s of it and the planted faults 361 s. That clone had no ../shared beside it, so signoff compared no locked files. The `.ci/run` of revision 0058ec1 (documents only since f8a0886), in a clean clone beside ../shared with an empty HOME, found both limits files equal to the locked ones, ended both configurations in SIGNOFF PASS and took 21 min 18 s.
 
 The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters.
 
