@@ -152,7 +152,13 @@ DATASHEET_RECORDS := $(addprefix doc/records/,response_tt.txt response_corners.t
 	blocking_tt.txt blocking_ff_cold.txt hd3_model_tt.txt hd3_transistors_tt.txt im3_transistors_tt.txt \
 	$(foreach corner,$(RECORD_CORNERS),sweep_$(corner).txt sweep_transistors_$(corner).txt im3_model_$(corner).txt))
 
-datasheet: $(DATASHEET_RECORDS) $(VALUES)
+# the power-up transient of the loop comes from the acquire bench of the same sign-off run
+POWERUP_TABLE ?= $(dir $(VALUES))acquire/tt/powerup.txt
+
+doc/records/powerup_tt.txt: $(POWERUP_TABLE)
+	$(call record,$<,datasheet,$@)
+
+datasheet: $(DATASHEET_RECORDS) doc/records/powerup_tt.txt $(VALUES)
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	gnuplot doc/plots.gp
 	tclsh doc/characteristics.tcl doc/datasheet.in $(VALUES) doc/datasheet.md signoff/ashtune.limits.toml signoff/ashtune.toml

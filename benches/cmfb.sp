@@ -11,7 +11,7 @@ rinp cmi inp 1k
 rinn cmi inn 1k
 
 * filter with its 2 pF sampling load
-xdut vdd 0 inp inn outp outn itune vcm
+xdut vdd 0 inp inn outp outn itune vcm vbp vbpc vbpd vbnc
 + cma1_o cma1_i cmb1_o cmb1_i cma2_o cma2_i cmb2_o cmb2_i cma3_o cma3_i cmb3_o cmb3_i filter
 xloadp outp 0 cap_cmim w=36.4u l=36.4u
 xloadn outn 0 cap_cmim w=36.4u l=36.4u

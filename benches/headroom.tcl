@@ -139,12 +139,13 @@ proc headroom::contents {path} {
 }
 
 # every transistor of the filter under the bench's xdut
+# the tuning loop is off in this bench, so its devices are not judged here
 proc headroom::inventory {} {
     set text [contents $::env(SIGNOFF_NETLIST)]
     foreach level $testbench::levels {
         append text \n [contents $level]
     }
-    return [devices [subcircuits $text] xdut ashtune]
+    return [devices [subcircuits $text] xdut.xfilter filter]
 }
 
 # operating point at the end of a 30 us power-up transient
@@ -165,7 +166,7 @@ proc headroom::operate {tag itune devices} {
 
 # small-signal resistance of the vcm pin, a 1 A ac current at 1 kHz into it
 proc headroom::resistance {tag itune} {
-    set body [testbench::sources $itune "dc {vdd}" "dc 0"]\n[testbench::dut]\n[lindex [testbench::powered $tag $itune] 0]
+    set body [testbench::sources $itune "dc {vdd}" "dc 0"]\n[testbench::dut]\n[lindex [testbench::powered $tag $itune] 0]\n[testbench::shunt]
     append body "\nivcm 0 vcm dc 0 ac 1\n.control\nac lin 1 1k 1k\nlet rout = mag(v(vcm))\nprint rout\n.endc\n"
     set values [spice::values [spice::run vcm_$tag $body $testbench::levels]]
     if {![dict exists $values rout] || [dict get $values rout] <= 0.0} {

@@ -3,7 +3,7 @@ package require ashtune
 
 namespace eval testbench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable levels [list [file join $root netlist filter.sp] [file join $root netlist ashtune.sp]]
+    variable levels [list [file join $root netlist filter.sp] [file join $root netlist tuning_loop.sp] [file join $root netlist ashtune.sp]]
     variable tolerance 0.002
 
     # signal transients run on klu: at ss_cold the default solver spent 54 of 84 s
@@ -31,10 +31,10 @@ proc testbench::sources {itune supply signal} {
         "rsn sn inn 1k"] \n]
 }
 
-# ashtune with its 2 pF sampling load
+# ashtune with its 2 pF sampling load, tuned from itune with the loop off
 proc testbench::dut {} {
     return [join [list \
-        "xdut vddip 0 inp inn outp outn itune vcm ashtune" \
+        "xdut vddip 0 inp inn outp outn itune vcm 0 0 ashtune" \
         "xloadp outp 0 cap_cmim w=36.4u l=36.4u" \
         "xloadn outn 0 cap_cmim w=36.4u l=36.4u"] \n]
 }
@@ -65,12 +65,20 @@ proc testbench::powered {tag itune} {
     return [list [join $lines \n] [lindex $supply end]]
 }
 
+# 1 Tohm from every node to ground for an operating point of the whole IP
+# with lock_en low the loop's inner nodes hang between off devices, and without it the
+# operating point at ff_cold and 4 uA failed; a transient on klu with it stopped with
+# "timestep too small" at its last point, so only operating points and ac runs take it
+proc testbench::shunt {} {
+    return ".option rshunt=1e12"
+}
+
 # points are frequencies at which the complex response {re im} is taken exactly,
 # since the sweep's grid is 1.2% wide and the phase near centre moves 13 degrees a percent
 proc testbench::ac {tag itune {noise 0} {points {}}} {
     variable levels
     lassign [powered $tag $itune] nodesets supply
-    set body [sources $itune "dc {vdd}" "dc 0 ac 1"]\n[dut]\n$nodesets
+    set body [sources $itune "dc {vdd}" "dc 0 ac 1"]\n[dut]\n$nodesets\n[shunt]
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "ac dec 200 300k 30meg\nlet gain = db(v(outp) - v(outn))\nwrdata ac_$tag.txt gain\n"
     if {$noise} {

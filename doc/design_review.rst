@@ -269,3 +269,45 @@ The minor points of this review were all taken into the plan:
 - The dynamic-range goal holds at both tuning ends.
 - The tuning need per corner as built is about 2.4 times in gm.
 - gm_in/gm_t moves in steps of 0.5, so the gain is re-centred by the attenuation ratio or an added loss.
+
+Review of the tuning-loop plan
+------------------------------
+
+The section of the plan on the tuning loop was read against the whole plan and worked by hand and with an averaged model of the loop (odd clock harmonics to the fifteenth, the centre following the tuning current to the power 0.52). No circuit was simulated. The section was rewritten with these fixes before the loop was built, and the findings are numbered on from the last review.
+
+.. list-table:: Findings of the review of the tuning-loop plan
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - With a fixed gain from the integrator voltage to the tuning current, the chopped detector current ripples the tuning current by 0.16% at tt and 0.57% at ff_cold tuned to 3.0 MHz, and a bandwidth low enough for the ripple settles in about 305 µs at ss_hot tuned to 4.0 MHz.
+     - serious
+     - The charge current is mirrored from the tail line, so it follows itune, and the tuning source is a linear transconductor (about 70 µS): the loop's gain and bandwidth then stay the same over tuning and corners. An rppd and cap_cmim pole at 500 kHz sits ahead of the tuning device, and 3 pF on the output mirror's gate takes the clock's kicks off the tuning current.
+     - ``ripple_3m0`` and ``ripple_4m0``, ``lock_time`` at every corner.
+   * - 36
+     - Far from lock the B node swings about 1 mV, and a linear detector slews 17 times slower than near lock: about 407 µs from the floor at ss_hot with a 4.0 MHz clock.
+     - serious
+     - Five AC-coupled NMOS limiter stages (gain about 600) switch the commutator fully at 0.3 mV of B swing, so the detector's average far from lock does not fall with the swing, and the floor comes from a constant-gm reference, which is higher at ss_hot.
+     - ``lock_time`` (power-up, lock_en high, itune open, 4.0 MHz clock) at every corner.
+   * - 37
+     - A full-size replica that stays biased with lock_en low takes the supply to about 6.8 mW and fails the specification's power row.
+     - serious
+     - The replica is n = 2 with its node capacitors scaled alike, its tails on a line that lock_en low pulls to vdd, and every loop block is off with lock_en low.
+     - The specification's power row (hd3 bench, lock_en low), ``power_unlocked`` and ``power_locked`` at tt.
+   * - 38
+     - With a fixed drive the replica swings 72 mV at ff_cold tuned to 3.0 MHz, and its own compression moves the lock by 0.7 to 2.9%.
+     - serious
+     - The drive is a square current from the tail line, about a sixtieth of a tail unit, for about 20 mV at the A nodes in lock, and the replica's compression at that swing moves its resonance by (20/100)² of the filter's.
+     - ``lock_error_3m0`` and ``lock_error_4m0`` at every corner.
+   * - 39
+     - Acquisition from power-up at every corner, frequency and sample would add 27 to 44 minutes to CI.
+     - serious
+     - Lock error and ripple come from 50 µs transients that start from the current where the replica's own ac response peaks, with the integrator held there through the supply ramp. Power-up runs only from the floor with a 4.0 MHz clock, and the clock step only from 3.5 MHz, in a bench of their own.
+     - CI's wall time in the README. The lock bench's time per corner in the design notes.
+
+The minor points were taken into the plan. The B node peaks at the clock's edges and crosses zero between them at lock, so the commutator is aligned to the edges. No ceiling rule against the third harmonic was kept. The ceiling comes from the same constant-gm reference as the floor, 18.4 to 31.3 µA over the corners (1.35 times the 4.0 MHz current at ss_hot), and at ff_cold it tunes the replica to about 7.3 MHz, below three times a 3.0 MHz clock (scratch runs of the tuning source with int forced, schematic). A start from the ceiling is run in the limits of the loop, outside this review. The phase margin at ff_cold tuned to 3.0 MHz is covered by the clock step, whose overshoot shows it.

@@ -127,3 +127,14 @@ plot for [corner in "tt ff_cold"] records."blocking_".corner.".txt" using 1:3 wi
     -10 with lines dashtype 2 linecolor "gray" title "-10 deg", \
     10 with lines dashtype 2 linecolor "gray" notitle
 unset multiplot
+
+# tuning current from power-up with the loop running, 4.0 MHz clock, tt
+set output "doc/lock_powerup.png"
+set terminal pngcairo size 640,420 font "DejaVu Sans,10" linewidth 1.5 noenhanced
+set xrange [0:*]
+set yrange [0:*]
+set xlabel "time from power-up (µs)"
+set ylabel "tuning current (µA)"
+set key bottom right
+set title "Lock from power-up, 4.0 MHz clock, tt (transistors)"
+plot records."powerup_tt.txt" using 1:2 with lines title "itune"

@@ -1,4 +1,4 @@
-.subckt filter vdd vss inp inn outp outn itune vcm
+.subckt filter vdd vss inp inn outp outn itune vcm vbp vbpc vbpd vbnc
 + cma1_o cma1_i cmb1_o cmb1_i cma2_o cma2_i cmb2_o cmb2_i cma3_o cma3_i cmb3_o cmb3_i
 xbias vdd vss itune vbp vbpc vbpd vbnc vcm bias_tree
 

@@ -1,0 +1,109 @@
+source [file join [file dirname [info script]] lock.tcl]
+
+namespace eval acquire {
+    # a 3.5 MHz clock steps to 3.6 MHz at step, and the record stops at stop
+    # the loop starts from the replica's own peak, 5 to 7% of tuning current from
+    # its lock, so the state before the step is judged over 4 us windows against
+    # 0.3%, and the final one over the lock bench's windows against 0.1%
+    variable step 40e-6
+    variable stop 90e-6
+}
+
+# records up to a time
+proc acquire::before {table time} {
+    set kept {}
+    foreach name [dict keys $table] {
+        dict set kept $name {}
+    }
+    set index 0
+    foreach t [dict get $table time] {
+        if {$t > $time} {
+            break
+        }
+        dict for {name values} $table {
+            dict lappend kept $name [lindex $values $index]
+        }
+        incr index
+    }
+    return $kept
+}
+
+# lock time from power-up with lock_en tied high, itune open and the clock running
+# at 4.0 MHz, where the floor lies furthest below the lock
+proc acquire::powerup {} {
+    set table [lock::run powerup [lock::clock 4e6] 160e-6]
+    set mean [dict get [lock::settled powerup $table 4e6] mean]
+    testbench::figure itune_powerup_ua [expr {$mean * 1e6}]
+    set time [meas::settle [dict get $table time] [dict get $table i(vmeter)] $mean [expr {0.002 * $mean}]]
+    testbench::figure lock_time_us [expr {$time * 1e6}]
+
+    # the transient every 0.5 us for the datasheet
+    set rows {}
+    set next 0.0
+    foreach t [dict get $table time] value [dict get $table i(vmeter)] {
+        if {$t >= $next} {
+            lappend rows [list [expr {$t * 1e6}] [expr {$value * 1e6}]]
+            set next [expr {$next + 0.5e-6}]
+        }
+    }
+    testbench::table powerup.txt [list "tuning current from power-up with lock_en high, itune open and a 4.0 MHz clock,\
+        loop on the replica and the bias tree, transistors, $::env(SIGNOFF_CORNER)"] {time_us itune_ua} $rows
+}
+
+# overshoot of the tuning current after the clock steps from 3.5 to 3.6 MHz
+proc acquire::stepped {map} {
+    variable step
+    variable stop
+    set itune [lock::start 3.5e6]
+    set clock [lock::stepped 3.5e6 3.6e6 $step $stop]
+    set table [lock::run step $clock $stop [lock::voltage $map $itune]]
+    set early [before $table $step]
+    if {[catch {meas::settled [dict get $early time] [dict get $early i(vmeter)] [expr {1.0 / 3.5e6}] 14 0.003} result]} {
+        error "acquire: step_3m5: $result"
+    }
+    set first [dict get $result mean]
+    set last [dict get [lock::settled step_3m6 $table 3.6e6] mean]
+    testbench::figure itune_step_3m5_ua [expr {$first * 1e6}]
+    testbench::figure itune_step_3m6_ua [expr {$last * 1e6}]
+    testbench::figure step_overshoot_pct \
+        [meas::overshoot [dict get $table time] [dict get $table i(vmeter)] $step $first $last]
+}
+
+# supply of the whole IP locked at 4.0 MHz, itune open, no signal, from the
+# current where the replica peaks
+proc acquire::power {map} {
+    set itune [lock::start 4e6]
+    set body [join [list \
+        "vdd vdd 0 pwl(0 0 1u {vdd})" \
+        "vmeter vdd vddip 0" \
+        "ecm cmi 0 vcm 0 1" \
+        "rsp cmi inp 1k" \
+        "rsn cmi inn 1k" \
+        [lock::clock 4e6] \
+        "xdut vddip 0 inp inn outp outn itune vcm clk vddip ashtune" \
+        "xloadp outp 0 cap_cmim w=36.4u l=36.4u" \
+        "xloadn outn 0 cap_cmim w=36.4u l=36.4u"] \n]
+    append body "\n[lock::hold xdut.xloop.int [lock::voltage $map $itune]]\n"
+    append body "$testbench::transient_solver\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append body "save i(vmeter)\ntran 10n 40u 0 $lock::step\nlinearize\nwrdata power.txt i(vmeter)\n.endc\n"
+    spice::run power $body $testbench::levels
+    set table [meas::read_table [file join $::env(SIGNOFF_DIR) power.txt]]
+    if {[catch {meas::settled [dict get $table time] [dict get $table i(vmeter)] 0.25e-6 16 0.002} result]} {
+        error "acquire: locked supply: $result"
+    }
+    set supply [dict get $result mean]
+    testbench::figure supply_locked_4m0_ma [expr {$supply * 1e3}]
+    testbench::figure power_locked_4m0_mw [expr {$supply * $::env(SIGNOFF_VDD) * 1e3}]
+}
+
+proc acquire::main {} {
+    testbench::core_figure
+    set map [lock::map]
+    powerup
+    stepped $map
+    if {$::env(SIGNOFF_CORNER) eq "tt"} {
+        power $map
+    }
+}
+
+acquire::main

@@ -1,0 +1,199 @@
+source [file join [file dirname [info script]] testbench.tcl]
+
+namespace eval lock {
+    # the bias tree, the replica and the loop's blocks, wired as in tuning_loop
+    # with the tuning current metered and the integrator at the top level
+    variable loop {
+        "xbias vdd 0 itune vbp vbpc vbpd vbnc vcm bias_tree"
+        "vmeter tout itune 0"
+        "xsource vdd 0 en enb int tout vnb vbp vbpr tuning_source"
+        "xdrive vdd 0 clk enb clkp clkn rap ran vbpr vbpc clock_drive"
+        "xreplica vdd 0 rap ran rbp rbn vcm vbpr vbpc vbpd vbnc gyrator_replica"
+        "xdetect vdd 0 enb rbp rbn clkp clkn int vcm vnb vbpr vbpc lock_detector"
+    }
+
+    # clock edges and the step bound of every loop transient
+    variable edge 2e-9
+    variable step 2e-9
+
+    # windows that show the tuning current settled, and its drift between them
+    variable window 8e-6
+    variable drift 0.001
+}
+
+# a square clock at one frequency
+proc lock::clock {frequency} {
+    variable edge
+    set period [expr {1.0 / $frequency}]
+    return [format "vclk clk 0 pulse(0 {vdd} 0 %g %g %.9g %.9g)" $edge $edge \
+        [expr {$period / 2.0 - $edge}] $period]
+}
+
+# a clock that steps from one frequency to another at a time, as a pwl of its edges
+proc lock::stepped {first second at stop} {
+    variable edge
+    set points [list 0 0]
+    set time 0.0
+    set frequency $first
+    while {$time < $stop} {
+        set half [expr {0.5 / $frequency}]
+        foreach offset [list $edge $half [expr {$half + $edge}] [expr {2.0 * $half}]] level [list "{vdd}" "{vdd}" 0 0] {
+            lappend points [format %.10g [expr {$time + $offset}]] $level
+        }
+        set time [expr {$time + 2.0 * $half}]
+        if {$time >= $at} {
+            set frequency $second
+        }
+    }
+    return "vclk clk 0 pwl([join $points { }])"
+}
+
+# node voltages 20 us after power-up, as nodesets, since the replica's operating
+# point at 4 uA is not found from ngspice's own start
+proc lock::nodesets {tag body} {
+    set deck "vdd vdd 0 pwl(0 0 1u {vdd})\n$body\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "save allv\ntran 100n 20u 19.8u 10n\nwrdata powered_$tag.txt allv\n.endc\n"
+    spice::run powered_$tag $deck
+    set lines {}
+    dict for {name values} [meas::read_table [file join $::env(SIGNOFF_DIR) powered_$tag.txt]] {
+        if {[string first # $name] < 0 && $name ne "time"} {
+            lappend lines ".nodeset v($name)=[lindex $values end]"
+        }
+    }
+    return [join $lines \n]
+}
+
+# peak of the replica's a node for an ac current into it, at a host current
+proc lock::replica {tag itune} {
+    set body [join [list \
+        "iitune vdd itune dc $itune" \
+        "xbias vdd 0 itune vbp vbpc vbpd vbnc vcm bias_tree" \
+        "xreplica vdd 0 ap an bp bn vcm vbp vbpc vbpd vbnc gyrator_replica" \
+        "idrivep 0 ap dc 0 ac 0.5" \
+        "idriven 0 an dc 0 ac -0.5"] \n]
+    set deck "vdd vdd 0 {vdd}\n$body\n[nodesets replica_$tag $body]\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "ac dec 400 500k 20meg\nlet a = mag(v(ap) - v(an))\nwrdata replica_$tag.txt a\n.endc\n"
+    spice::run replica_$tag $deck
+    set table [meas::read_table [file join $::env(SIGNOFF_DIR) replica_$tag.txt]]
+    return [meas::peak [dict get $table frequency] [dict get $table a]]
+}
+
+proc lock::peak {tag itune} {
+    set peak [replica $tag $itune]
+    return [list $peak $peak]
+}
+
+# host current at which the replica alone peaks at a frequency
+proc lock::start {frequency} {
+    set points {}
+    foreach itune {4e-6 32e-6} {
+        dict set points $itune [replica [format end_%.0fu [expr {$itune * 1e6}]] $itune]
+    }
+    set label [format replica_%.0fk [expr {$frequency / 1e3}]]
+    return [lindex [testbench::search $label $frequency points lock::peak 0.001] 0]
+}
+
+# integrator voltage that gives each tuning current, from a slow ramp of int
+# with the clock held low; at a 50 ns step the supply ramp stopped at ff_cold
+# with "timestep too small" on itune, as the filter's power-up does
+proc lock::map {} {
+    variable loop
+    set body [join [list \
+        "vdd vdd 0 pwl(0 0 1u {vdd})" \
+        "ven en 0 pwl(0 0 1u {vdd})" \
+        "vclk clk 0 0" \
+        "vint int 0 pwl(0 0 1u 0.4 4u 0.4 34u 2.2)" {*}$loop] \n]
+    append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append body "save i(vmeter) v(int)\ntran 10n 34u 4u 10n\nwrdata map.txt v(int) i(vmeter)\n.endc\n"
+    spice::run map $body
+    return [meas::read_table [file join $::env(SIGNOFF_DIR) map.txt]]
+}
+
+# integrator voltage for a tuning current, from the part of the map above 10 nA
+proc lock::voltage {map itune} {
+    set voltages {}
+    set currents {}
+    foreach voltage [dict get $map v(int)] current [dict get $map i(vmeter)] {
+        if {$current > 1e-8} {
+            lappend voltages $voltage
+            lappend currents $current
+        }
+    }
+    return [meas::solve $voltages $currents $itune]
+}
+
+# a bench switch that holds a node at a voltage through the supply ramp and
+# lets go at 3 us, since with .ic alone the integrator moved during the ramp
+# (at ss_cold from 7.0 to 0.3 uA of tuning current)
+proc lock::hold {node voltage} {
+    return [join [list \
+        [format "vhold hold 0 %.6g" $voltage] \
+        "shold $node hold holdctl 0 holdswitch" \
+        "vholdctl holdctl 0 pwl(0 1 3u 1 3.01u 0)" \
+        ".model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12"] \n]
+}
+
+# loop transient from power-up with the integrator started at a voltage
+# (none: from its own power-up) and lock_en high; returns the metered tuning
+# current on a uniform grid
+proc lock::run {tag clock stop {start {}}} {
+    variable loop
+    variable step
+    set body [join [list \
+        "vdd vdd 0 pwl(0 0 1u {vdd})" \
+        "ven en 0 pwl(0 0 1u {vdd})" \
+        $clock {*}$loop] \n]
+    if {$start ne {}} {
+        append body "\n[hold int $start]"
+    }
+    append body "\n$testbench::transient_solver\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append body "save i(vmeter)\ntran 10n $stop 0 $step\nlinearize\nwrdata loop_$tag.txt i(vmeter)\n.endc\n"
+    spice::run loop_$tag $body
+    return [meas::read_table [file join $::env(SIGNOFF_DIR) loop_$tag.txt]]
+}
+
+# mean, ripple and drift of the tuning current over the last windows
+proc lock::settled {tag table frequency} {
+    variable window
+    variable drift
+    set count [expr {int(round($window * $frequency))}]
+    if {[catch {meas::settled [dict get $table time] [dict get $table i(vmeter)] \
+            [expr {1.0 / $frequency}] $count $drift} result]} {
+        error "lock: $tag: $result"
+    }
+    return $result
+}
+
+# tuning current locked to a clock, from the current at which the replica peaks
+proc lock::locked {tag frequency map stop} {
+    set itune [start $frequency]
+    set table [run $tag [clock $frequency] $stop [voltage $map $itune]]
+    return [list $itune [settled $tag $table $frequency] $table]
+}
+
+# lock error and ripple at each clock frequency given, in Hz
+proc lock::main {frequencies} {
+    if {![llength $frequencies]} {
+        error "lock: no clock frequency given"
+    }
+    testbench::core_figure
+    set map [map]
+    foreach frequency $frequencies {
+        set label [string map {. m} [format %.1f [expr {$frequency / 1e6}]]]
+        lassign [locked $label $frequency $map 50e-6] start result
+        set itune [dict get $result mean]
+        testbench::figure itune_start_${label}_ua [expr {$start * 1e6}]
+        testbench::figure itune_locked_${label}_ua [expr {$itune * 1e6}]
+        testbench::figure ripple_${label}_pct [expr {[dict get $result ripple] * 100.0}]
+        set filter [testbench::ac locked_$label $itune]
+        testbench::figure lock_error_${label}_pct [meas::lock_error [dict get $filter fc] $frequency]
+        if {$label eq "4m0"} {
+            testbench::figure power_unlocked_4m0_mw [expr {[dict get $filter supply] * $::env(SIGNOFF_VDD) * 1e3}]
+        }
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    lock::main $::argv
+}

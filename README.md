@@ -10,7 +10,13 @@ Three shunt gyrator resonators are coupled by two series cap_cmim capacitors. Ea
                                 gyrator 1 gyrator 2 gyrator 3     A and B nodes: 10 pF each side
                                 term (n=2)          term (n=2)    behind 1.86:1 attenuators
  itune --> bias_tree --> vbp vbpc vbpd vbnc to every cell      vdd --> rppd divider --> vcm
+              ^                    |
+              |                    v
+ clk --> clock_drive --> replica A ==gyrator_replica (n=2)== replica B --> lock_detector --> int
+              tuning_source (floor, ceiling, 500 kHz pole, about 70 uS) <------------------------'
 ```
+
+The tuning loop (`tuning_loop`) sets the tuning current itself when lock_en is high. The clock steers a square current from the tail line into the A node of `gyrator_replica`, a copy of the end resonator at a third of its size with its own termination and an unbiased input cell. At resonance the replica's B node crosses zero halfway between the clock's edges. `lock_detector` amplifies it in five AC-coupled NMOS stages and commutates it with the clock into a 10 pF integrator, so its average is zero at lock and the detector switches fully even far from lock. `tuning_source` turns the integrator voltage into a current that it sources into the itune node, through a 500 kHz pole, between a floor and a ceiling from a constant-gm reference, and the charge current follows the tuning current, so the loop's bandwidth holds over tuning and corners. Any current at the itune pin adds to the loop's. lock_en low turns the reference, the replica, the detector and the tuning source off and holds the integrator at vss, so that itune alone tunes the filter, as every row of the specification is measured.
 
 ## Pins
 
@@ -20,9 +26,11 @@ Three shunt gyrator resonators are coupled by two series cap_cmim capacitors. Ea
 | inp, inn | input | common mode at vcm, 100 mV peak differential nominal |
 | outp, outn | output | PMOS followers, 2 pF sampling load each side |
 | itune | input | 4 to 32 µA sunk into the pin |
-| vcm | output | 0.345·vdd (1.04 to 1.24 V), a tap of an rppd divider with an output resistance of 22.1 kΩ at tt (19.7 to 24.8 kΩ over the corners); a driving stage must buffer it |
+| vcm | output | 0.345·vdd (1.04 to 1.24 V), a tap of an rppd divider; a driving stage must buffer it |
+| clk | input | excitation clock, 0 to vdd square, 3.0 to 4.0 MHz, 45 to 55% duty; held low when unused |
+| lock_en | input | 0 or vdd; high runs the tuning loop, low leaves the tuning to itune |
 
-The vcm output resistance was measured by the `headroom` bench (`signoff sim` of the headroom bench at each corner, schematic, 1 kHz, see `doc/design_notes.md`) at the tuning current that sets 3.5 MHz.
+The vcm output resistance is 66.1 kΩ at tt and 59.0 to 74.2 kΩ over the corners at 1 kHz (scratch ac runs of `bias_tree` alone at 10 µA, schematic). The divider draws 11 µA at 3.3 V, a third of its earlier current, since its taps drive only gates and rhigh.
 
 ## Results
 
@@ -121,11 +129,11 @@ The record targets and `make crossings` run outside CI, two runs at a time (`JOB
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one hand-written SPICE block a file: `gm_core`, `cmfb_dda`, `gyrator_core`, `bias_tree`, `sf_buffer`, `filter`, `ashtune` |
+| `netlist/` | one hand-written SPICE block a file: `gm_core`, `cmfb_dda`, `gyrator_core`, `bias_tree`, `sf_buffer`, `filter`, the loop's `clock_drive`, `gyrator_replica`, `lock_detector`, `tuning_source` and `tuning_loop`, and `ashtune` |
 | `model/` | the Verilog-A transconductor `gm_cell.va` and follower `buffer.va`, and the model filter `filter.sp` |
 | `layout/` | the drawing script of `gyrator_core`, its picture script, and the finger merge of its extraction |
-| `benches/` | Tcl command benches `ac`, `hd3`, `blocker`, `function`, `core`, `model`, `gm_block`, `headroom`, the record benches `sweep`, `twotone`, `response`, `blocking`, the plain deck `cmfb` and its netlist check |
-| `meas/` | the Tcl package that finds edges, centre, gain, rejection, tone levels, intermodulation, noise, phase margin and settling, takes the model's parameters from block runs, and runs ngspice |
+| `benches/` | Tcl command benches `ac`, `hd3`, `blocker`, `function`, `core`, `model`, `gm_block`, `headroom`, the loop's `lock` and `acquire`, the record benches `sweep`, `twotone`, `response`, `blocking`, the plain deck `cmfb` and its netlist check |
+| `meas/` | the Tcl package that finds edges, centre, gain, rejection, tone levels, intermodulation, noise, phase margin and settling, a resonance peak, a settled loop current, its ripple and a step's overshoot, takes the model's parameters from block runs, and runs ngspice |
 | `tests/` | tcltest cases for `meas/`, the model's parameter extraction and level search (with stand-in cells run through ngspice), the finger merge, the netlist check, the headroom, blocker, blocking and response benches and the datasheet table, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the filter's configuration (kind models), the drawn core's configuration (kind analog), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |

@@ -192,3 +192,29 @@ The headroom bench's 30 µs power-up at ss_cold and 4 µA stopped with "timestep
 With the attenuated terminations in place the compression of a 100 mV carrier turned into expansion, +0.196 dB tuned to 3.0 MHz at ff_cold (`signoff sim` of the hd3 bench, extracted core), and the passband tilted up by about 0.2 dB over ±2.3% of the centre. Each termination attenuator puts about 0.28 pF in series on its end node, which tuned the end resonators about 1.4% below the middle one, so the common compression of the gyrators moved the tilted passband across the carrier. The end MIMs were reduced from 53.51 µm to 52.63 µm squares, the passband became flat within 0.02 dB over ±2.3%, and the expansion fell to +0.003 dB.
 
 The gain at centre sat at −0.37 dB at tt with the input and terminations at the same attenuation. The terminations' shunt capacitors were reduced from 19.4 µm to 17.9 µm squares, which lowers their attenuation by 7.5% and the gain to −0.78 dB at tt. The swing at their gates then equals the input cell's, so their compression still cancels the input cell's.
+
+## Tuning loop
+
+The loop locks a scaled replica of the end resonator to the excitation clock and feeds the tuning current that sets it into the bias tree's itune node, so the filter follows. Its blocks are `clock_drive` (clock buffer, drive switch), `gyrator_replica` (n = 2, a third of the end resonator), `lock_detector` (limiter and commutator) and `tuning_source` (reference, integrator, pole, tuning device, floor and ceiling), wired by `tuning_loop`. Figures below are from `signoff sim build/dev/ashtune.toml lock` or `acquire` at one corner, schematic loop blocks with the extracted core in the filter, unless a line says otherwise.
+
+A first limiter of PMOS pairs (20 µm/0.5 µm, 100 kΩ loads) lagged the replica's B node by 32° at 4.0 MHz over four stages, 8 to 12° a stage from the Miller load of the next wide pair (zero crossings of a 16 µs transient at tt, 12.7 µA), which put the lock 4.6% off. NMOS stages of 10 µm/0.45 µm into 50 kΩ of rppd lag about 2.5° each.
+
+From the floor at ss_hot with a 4.0 MHz clock the replica sat near 1.3 MHz, and its B node swung 0.18 mV, since the drive follows the tuning current. Four stages gave the commutator 12 mV, and the tuning current reached only 11 µA 200 µs after power-up against the 23 µA of lock. A fifth stage, a floor from the constant-gm reference instead of a resistor (the reference rises with temperature, so the floor is higher at ss_hot), and 1.5 times the charge current brought the lock time at ss_hot to 85 µs.
+
+The reference's start-up pull-up (0.5 µm/20 µm) was stronger than its pull-down at ff_cold, held the start-up device on, and added its current to the reference (11.5 µA against 3.4 µA). The pull-up is now 0.5 µm/50 µm and the pull-down 4 µm/0.45 µm.
+
+With lock_en low the loop's inner nodes float. The operating point of the filter's ac run then failed at tt (transient operating point, which the benches refuse), and at ff_cold even with a 1 TΩ shunt on every node. The nodes left open by an off switch are now held at vss by small NMOS switches on enb (replica A and B nodes, drive and commutator nodes, the tuning branch). The ac bench's operating point at ff_cold and 4 µA still failed without a shunt, so the decks that solve an operating point of the whole IP (`testbench::ac`, the headroom bench's vcm run) add `rshunt=1e12`, 1000 times less than the 1 nS shunt that moved the centre at 4 µA by 0.8% (see above). The ac bench gave the same centres and tuning currents with it (2.1221 MHz at 4 µA, 12.744 µA for 4.0 MHz at tt). The shunt was first set for every run of the configuration, and the hd3 bench's transient on KLU then stopped with "timestep too small" at its last point at tt, and ran through without it, so transients do not take it.
+
+The tuning current first rippled 0.12% peak to peak at 3.0 MHz (tt), as a sawtooth at twice the clock with a fast rise at each edge, so the clock's kicks reached the output mirror after the 500 kHz pole. 3 pF on the mirror's gate (a 1 MHz pole) brought the ripple to 0.02 to 0.06%.
+
+The AC couplings of the first limiter (six, 1 pF with 2 MΩ of rhigh, 80 kHz) led the carrier by about 9° at 3.0 MHz, and rhigh falls 20% from 27 to 125 °C. Stages 1 to 2 and 3 to 4 are now DC coupled, the rest through 2 pF.
+
+The replica's own ac peak and the filter's centre part by the tuning current: at the filter's own tuning currents a lone replica (node MIMs a third of the end resonator's less 1%) peaks 0.82% below the centre at ff_cold tuned to 3.0 MHz (4.71 µA) and 0.2 to 0.7% above it at 7.4 µA and more (scratch ac runs of `bias_tree` and `gyrator_replica`, 2000 points a decade). An exact copy of resonator 1 at n = 6, with the input cell biased and Cc grounded, moves alike (−2.52% at ff_cold tuned to 3.0 MHz to −1.04% at ss_hot tuned to 4.0 MHz), and so does a replica with its dummy input cell biased. With the limiter's lag the first loop that locked put the filter 2.3% above a 3.0 MHz clock at tt, and at −1.1 to +1.3% over the corners after a trim of the replica's MIMs. Faster limiter stages, more charge current, half the drive and a lower floor all moved the corners together (`doc/attempts/lock_error_goal_3m0-*.md`). A bleed of about 15 nA from the integrator, which the detector must supply in lock, narrowed the spread from 2.4% to 1.7%, and the replica's MIMs (45.12 µm and 45.88 µm squares) centre what is left. A first trim that grew the MIMs instead of shrinking them put the lock 8.5% off at tt.
+
+The lock bench holds the integrator at the voltage that gives the replica's own peak current through the supply ramp and lets go at 3 µs (a bench switch). With `.ic` alone the integrator moved during the ramp, to 0.3 µA of tuning current at ss_cold tuned to 3.0 MHz, and the loop had to acquire again. The integrator voltage for a tuning current comes from a slow ramp of int with the clock held low, and that ramp's supply start stopped with "timestep too small" on itune at ff_cold until its step was bounded to 10 ns.
+
+Every loop transient bounds its step to 2 ns with clock edges of 2 ns. At 5 ns the settled tuning current at tt and 4.0 MHz came out 0.5% higher (12.732 against 12.668 µA, scratch power-up runs of the loop), about 0.25% of centre.
+
+Lock from power-up with lock_en high, itune open and a 4.0 MHz clock took 52.7 µs at tt, 97.1 µs at ss_hot, 88.5 µs at ss_cold and 31.1 µs at ff_cold (`signoff sim` of the acquire bench at each corner, before the last 0.1% of MIM trim). After a clock step from 3.5 to 3.6 MHz the tuning current overshoots its new value by 0.39% at tt and 0.34% at ss_hot, so the loop is well damped (same bench on a scratch copy without the power-up).
+
+The whole IP locked to a 4.0 MHz clock at tt drew 6.05 mW (same bench), against 5.37 mW for the filter with lock_en low and a 100 mV tone (hd3 bench). The replica draws 12 tail units, about 0.57 mW at the 4.0 MHz current, the limiter and reference about 0.12 mW and the tuning current itself 0.04 mW. The vcm divider was raised from 98 to 290 kΩ (33.7 to 11.2 µA), since its taps drive only gates and rhigh, which saves about 74 µW in both modes.
