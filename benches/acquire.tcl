@@ -69,41 +69,12 @@ proc acquire::stepped {map} {
         [meas::overshoot [dict get $table time] [dict get $table i(vmeter)] $step $first $last]
 }
 
-# supply of the whole IP locked at 4.0 MHz, itune open, no signal, from the
-# current where the replica peaks
-proc acquire::power {map} {
-    set itune [lock::start 4e6]
-    set body [join [list \
-        "vdd vdd 0 pwl(0 0 1u {vdd})" \
-        "vmeter vdd vddip 0" \
-        "ecm cmi 0 vcm 0 1" \
-        "rsp cmi inp 1k" \
-        "rsn cmi inn 1k" \
-        [lock::clock 4e6] \
-        "xdut vddip 0 inp inn outp outn itune vcm clk vddip ashtune" \
-        "xloadp outp 0 cap_cmim w=36.4u l=36.4u" \
-        "xloadn outn 0 cap_cmim w=36.4u l=36.4u"] \n]
-    append body "\n[lock::hold xdut.xloop.int [lock::voltage $map $itune]]\n"
-    append body "$testbench::transient_solver\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append body "save i(vmeter)\ntran 10n 40u 0 $lock::step\nlinearize\nwrdata power.txt i(vmeter)\n.endc\n"
-    spice::run power $body $testbench::levels
-    set table [meas::read_table [file join $::env(SIGNOFF_DIR) power.txt]]
-    if {[catch {meas::settled [dict get $table time] [dict get $table i(vmeter)] 0.25e-6 16 0.002} result]} {
-        error "acquire: locked supply: $result"
-    }
-    set supply [dict get $result mean]
-    testbench::figure supply_locked_4m0_ma [expr {$supply * 1e3}]
-    testbench::figure power_locked_4m0_mw [expr {$supply * $::env(SIGNOFF_VDD) * 1e3}]
-}
-
 proc acquire::main {} {
-    testbench::core_figure
     set map [lock::map]
     powerup
     stepped $map
-    if {$::env(SIGNOFF_CORNER) eq "tt"} {
-        power $map
-    }
 }
 
-acquire::main
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    acquire::main
+}

@@ -3,13 +3,15 @@ source [file join [file dirname [info script]] testbench.tcl]
 namespace eval lock {
     # the bias tree, the replica and the loop's blocks, wired as in tuning_loop
     # with the tuning current metered and the integrator at the top level
+    # and the loop's own supply metered apart from the bias tree's
     variable loop {
         "xbias vdd 0 itune vbp vbpc vbpd vbnc vcm bias_tree"
         "vmeter tout itune 0"
-        "xsource vdd 0 en enb int tout vnb vbp vbpr tuning_source"
-        "xdrive vdd 0 clk enb clkp clkn rap ran vbpr vbpc clock_drive"
-        "xreplica vdd 0 rap ran rbp rbn vcm vbpr vbpc vbpd vbnc gyrator_replica"
-        "xdetect vdd 0 enb rbp rbn clkp clkn int vcm vnb vbpr vbpc lock_detector"
+        "vsupply vdd vloop 0"
+        "xsource vloop 0 en enb int tout vnb vbp vbpr tuning_source"
+        "xdrive vloop 0 clk enb clkp clkn rap ran vbpr vbpc clock_drive"
+        "xreplica vloop 0 rap ran rbp rbn vcm vbpr vbpc vbpd vbnc gyrator_replica"
+        "xdetect vloop 0 enb rbp rbn clkp clkn int vcm vnb vbpr vbpc lock_detector"
     }
 
     # clock edges and the step bound of every loop transient
@@ -35,13 +37,15 @@ proc lock::stepped {first second at stop} {
     set points [list 0 0]
     set time 0.0
     set frequency $first
-    while {$time < $stop} {
+    # a sum of half periods lands a rounding error off a cycle end, so the ends compare with a margin
+    set margin [expr {1e-9 * $stop}]
+    while {$time < $stop - $margin} {
         set half [expr {0.5 / $frequency}]
         foreach offset [list $edge $half [expr {$half + $edge}] [expr {2.0 * $half}]] level [list "{vdd}" "{vdd}" 0 0] {
             lappend points [format %.10g [expr {$time + $offset}]] $level
         }
         set time [expr {$time + 2.0 * $half}]
-        if {$time >= $at} {
+        if {$time >= $at - $margin} {
             set frequency $second
         }
     }
@@ -147,9 +151,18 @@ proc lock::run {tag clock stop {start {}}} {
     if {$start ne {}} {
         append body "\n[hold int $start]"
     }
-    append body "\n$testbench::transient_solver\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append body "save i(vmeter)\ntran 10n $stop 0 $step\nlinearize\nwrdata loop_$tag.txt i(vmeter)\n.endc\n"
-    spice::run loop_$tag $body
+
+    # from power-up every node starts at zero (uic), as the supply does; with the integrator
+    # held, uic stopped the run at the end of the supply ramp, and the operating point holds
+    set start_option [expr {$start eq {} ? " uic" : ""}]
+    set control "\n.control\nset wr_singlescale\nset wr_vecnames\nsave i(vmeter) i(vsupply)\n"
+    append control "tran 10n $stop 0 $step$start_option\nlinearize\nwrdata loop_$tag.txt i(vmeter) i(vsupply)\n.endc\n"
+
+    # klu, and the default solver when klu stops: at ss_cold klu stopped at the end of
+    # the supply ramp with the integrator held, where the default solver ran through
+    if {[catch {spice::run loop_$tag $body\n$testbench::transient_solver$control}]} {
+        spice::run loop_${tag}_sparse $body$control
+    }
     return [meas::read_table [file join $::env(SIGNOFF_DIR) loop_$tag.txt]]
 }
 
@@ -163,6 +176,17 @@ proc lock::settled {tag table frequency} {
         error "lock: $tag: $result"
     }
     return $result
+}
+
+# mean supply of the loop's blocks over the last window of a settled record
+proc lock::supply {tag table frequency} {
+    variable window
+    set count [expr {int(round($window * $frequency))}]
+    if {[catch {meas::settled [dict get $table time] [dict get $table i(vsupply)] \
+            [expr {1.0 / $frequency}] $count 0.002} result]} {
+        error "lock: $tag supply: $result"
+    }
+    return [dict get $result mean]
 }
 
 # tuning current locked to a clock, from the current at which the replica peaks
@@ -181,15 +205,22 @@ proc lock::main {frequencies} {
     set map [map]
     foreach frequency $frequencies {
         set label [string map {. m} [format %.1f [expr {$frequency / 1e6}]]]
-        lassign [locked $label $frequency $map 50e-6] start result
+        lassign [locked $label $frequency $map 50e-6] start result table
         set itune [dict get $result mean]
         testbench::figure itune_start_${label}_ua [expr {$start * 1e6}]
         testbench::figure itune_locked_${label}_ua [expr {$itune * 1e6}]
         testbench::figure ripple_${label}_pct [expr {[dict get $result ripple] * 100.0}]
         set filter [testbench::ac locked_$label $itune]
         testbench::figure lock_error_${label}_pct [meas::lock_error [dict get $filter fc] $frequency]
+
+        # supply of the filter at the settled current with lock_en low, and with the loop's own
+        # supply added, the whole IP locked; the tuning current is the loop's in both
         if {$label eq "4m0"} {
-            testbench::figure power_unlocked_4m0_mw [expr {[dict get $filter supply] * $::env(SIGNOFF_VDD) * 1e3}]
+            set loop [supply $label $table $frequency]
+            set vdd $::env(SIGNOFF_VDD)
+            testbench::figure power_unlocked_4m0_mw [expr {[dict get $filter supply] * $vdd * 1e3}]
+            testbench::figure power_loop_4m0_mw [expr {$loop * $vdd * 1e3}]
+            testbench::figure power_locked_4m0_mw [expr {([dict get $filter supply] + $loop) * $vdd * 1e3}]
         }
     }
 }

@@ -43,17 +43,20 @@ proc testbench::dut {} {
 # the gyrator loops make the operating point so stiff that with some mismatch
 # draws ngspice misses it from its own start, so every ac run starts from here
 # with the supply current of the settled filter, without signal, in its own table
-# on the default solver with the step bounded to 10 ns: on klu, unbounded, it stopped
-# with "timestep too small" on itune in one mismatch draw at tt, at 50 ns at the nominal
-# draw, and at 10 ns the headroom bench's like transient at ff_cold and 32 uA ran on
-# for 30 minutes; the default solver at 10 ns ran all five decks, in 6 to 30 s
+# with the step bounded to 10 ns, on klu and again on the default solver when klu fails:
+# on klu, unbounded, it stopped with "timestep too small" on itune in one mismatch draw at
+# tt, and at 50 ns at the nominal draw; with the tuning loop in the IP the default solver
+# took seven times klu's time at ss_cold (104 against 15 s)
 proc testbench::powered {tag itune} {
     variable levels
+    variable transient_solver
     set body [sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[dut]
-    append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append body "save allv i(vmeter)\ntran 100n 20u 19.8u 10n\nwrdata powered_$tag.txt allv\n"
-    append body "wrdata supply_$tag.txt i(vmeter)\n.endc\n"
-    spice::run powered_$tag $body $levels
+    set control "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append control "save allv i(vmeter)\ntran 100n 20u 19.8u 10n uic\nwrdata powered_$tag.txt allv\n"
+    append control "wrdata supply_$tag.txt i(vmeter)\n.endc\n"
+    if {[catch {spice::run powered_$tag $body\n$transient_solver$control $levels}]} {
+        spice::run powered_${tag}_sparse $body$control $levels
+    }
     set table [meas::read_table [file join $::env(SIGNOFF_DIR) powered_$tag.txt]]
     set lines {}
     dict for {name values} $table {
@@ -171,12 +174,14 @@ proc testbench::tuned {targets {noise {}}} {
 }
 
 # transient from power-up, sampled on a uniform grid
+# it starts from zero on every node (uic), as the supply does: with the loop's nodes all
+# off at zero supply, klu missed that trivial operating point at ss_cold
 proc testbench::transient {tag itune signal stop step saves} {
     variable levels
     variable transient_solver
     set body [sources $itune "pwl(0 0 1u {vdd})" $signal]\n[dut]\n$transient_solver
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave [join $saves { }]\n"
-    append body "tran $step $stop 0 [expr {$step / 2.0}]\nlinearize\n"
+    append body "tran $step $stop 0 [expr {$step / 2.0}] uic\nlinearize\n"
     append body "wrdata tran_$tag.txt [join $saves { }]\n.endc\n"
     spice::run tran_$tag $body $levels
     return [meas::read_table [file join $::env(SIGNOFF_DIR) tran_$tag.txt]]

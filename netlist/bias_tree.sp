@@ -44,8 +44,7 @@ xdsink vbpd dgate vss vss sg13_hv_nmos w=64u l=2u ng=16
 * vcm 0.345 vdd for the nodes, vshift 0.372 vdd
 * the loads run at twice the old density, so the nodes sit higher and the
 * tail cascodes give up the difference, most of their margin at 32 uA and 125 C
-* 290 kohm in all, 11 uA, since every tap drives gates and rhigh only
-xrtop vdd vshift vss rppd w=0.5u l=361.2u
-xrmid vshift vcm vss rppd w=0.5u l=15.6u
-xrbot vcm vss vss rppd w=0.5u l=198.6u
+xrtop vdd vshift vss rppd w=0.5u l=120.4u
+xrmid vshift vcm vss rppd w=0.5u l=5.2u
+xrbot vcm vss vss rppd w=0.5u l=66.2u
 .ends bias_tree

@@ -26,11 +26,11 @@ The tuning loop (`tuning_loop`) sets the tuning current itself when lock_en is h
 | inp, inn | input | common mode at vcm, 100 mV peak differential nominal |
 | outp, outn | output | PMOS followers, 2 pF sampling load each side |
 | itune | input | 4 to 32 µA sunk into the pin |
-| vcm | output | 0.345·vdd (1.04 to 1.24 V), a tap of an rppd divider; a driving stage must buffer it |
+| vcm | output | 0.345·vdd (1.04 to 1.24 V), a tap of an rppd divider with an output resistance of 22.1 kΩ at tt (19.7 to 24.8 kΩ over the corners); a driving stage must buffer it |
 | clk | input | excitation clock, 0 to vdd square, 3.0 to 4.0 MHz, 45 to 55% duty; held low when unused |
 | lock_en | input | 0 or vdd; high runs the tuning loop, low leaves the tuning to itune |
 
-The vcm output resistance is 66.1 kΩ at tt and 59.0 to 74.2 kΩ over the corners at 1 kHz (scratch ac runs of `bias_tree` alone at 10 µA, schematic). The divider draws 11 µA at 3.3 V, a third of its earlier current, since its taps drive only gates and rhigh.
+The vcm output resistance was measured by the `headroom` bench (`signoff sim` of the headroom bench at each corner, schematic, 1 kHz, see `doc/design_notes.md`) at the tuning current that sets 3.5 MHz.
 
 ## Results
 

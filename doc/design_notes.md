@@ -217,4 +217,8 @@ Every loop transient bounds its step to 2 ns with clock edges of 2 ns. At 5 ns t
 
 Lock from power-up with lock_en high, itune open and a 4.0 MHz clock took 52.7 µs at tt, 97.1 µs at ss_hot, 88.5 µs at ss_cold and 31.1 µs at ff_cold (`signoff sim` of the acquire bench at each corner, before the last 0.1% of MIM trim). After a clock step from 3.5 to 3.6 MHz the tuning current overshoots its new value by 0.39% at tt and 0.34% at ss_hot, so the loop is well damped (same bench on a scratch copy without the power-up).
 
-The whole IP locked to a 4.0 MHz clock at tt drew 6.05 mW (same bench), against 5.37 mW for the filter with lock_en low and a 100 mV tone (hd3 bench). The replica draws 12 tail units, about 0.57 mW at the 4.0 MHz current, the limiter and reference about 0.12 mW and the tuning current itself 0.04 mW. The vcm divider was raised from 98 to 290 kΩ (33.7 to 11.2 µA), since its taps drive only gates and rhigh, which saves about 74 µW in both modes.
+The whole IP locked to a 4.0 MHz clock at tt drew 6.05 mW in one transient of the filter and the loop together (acquire bench before the last trim), against 5.37 mW for the filter with lock_en low and a 100 mV tone (hd3 bench). The replica draws 12 tail units, about 0.57 mW at the 4.0 MHz current, the limiter and reference about 0.12 mW and the tuning current itself 0.04 mW. That transient took 17 minutes at tt in CI, so the lock bench now meters the loop's blocks on a supply of their own and adds their mean to the filter's supply at the settled current with lock_en low (`power_locked`), which is the same sum without the filter's 40 µs transient on a 2 ns step.
+
+A vcm divider of three times the resistance (11 µA instead of 34 µA) saved 74 µW and gave 5.98 mW locked in a CI run, but the cmfb deck's operating point failed at tt and the blocker bench's carrier did not settle within its 0.01 dB at every corner, so the divider is as before.
+
+With the loop in the IP every transistor bench ran slower: the 20 µs power-up before each ac run took 104 s at ss_cold on the default solver against 29 s without the loop, with the same 2207 time points, and 15 s on KLU. The power-up now runs on KLU and falls back to the default solver when KLU fails. At zero supply every node of the off loop floats, and KLU missed that trivial operating point at ss_cold in the hd3, function and acquire benches, so the transients from power-up start from zero on every node (uic), as the supply does. The lock bench's runs with the integrator held stopped on KLU at the end of the supply ramp at ss_cold, with uic and without, once the loop's supply got a meter of its own; the default solver ran them through at twice the time, so the loop runs fall back to it when KLU stops.
