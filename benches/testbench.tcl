@@ -6,10 +6,12 @@ namespace eval testbench {
     variable levels [list [file join $root netlist filter.sp] [file join $root netlist tuning_loop.sp] [file join $root netlist ashtune.sp]]
     variable tolerance 0.002
 
-    # signal transients run on klu: at ss_cold the default solver spent 54 of 84 s
-    # factoring, klu took 25 s for node voltages within 1 uV; .noise and the power-up
-    # that gives every run its nodesets stay on the default solver (see powered)
+    # klu for the power-up that gives every run its nodesets (see powered); signal
+    # transients run on the default solver, since with the loop's blocks off in the IP
+    # klu's result for the blocker bench's 100 uV product moved by 1 degree between
+    # windows where the default solver's held 0.0001 degree, in 78 s against 107 s
     variable transient_solver ".option klu"
+    variable signal_solver ""
 }
 
 # supply, tuning current and input drive
@@ -47,14 +49,14 @@ proc testbench::dut {} {
 # on klu, unbounded, it stopped with "timestep too small" on itune in one mismatch draw at
 # tt, and at 50 ns at the nominal draw; with the tuning loop in the IP the default solver
 # took seven times klu's time at ss_cold (104 against 15 s)
-proc testbench::powered {tag itune} {
+proc testbench::powered {tag itune {sparse 0}} {
     variable levels
     variable transient_solver
     set body [sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[dut]
     set control "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append control "save allv i(vmeter)\ntran 100n 20u 19.8u 10n uic\nwrdata powered_$tag.txt allv\n"
     append control "wrdata supply_$tag.txt i(vmeter)\n.endc\n"
-    if {[catch {spice::run powered_$tag $body\n$transient_solver$control $levels}]} {
+    if {$sparse || [catch {spice::run powered_$tag $body\n$transient_solver$control $levels}]} {
         spice::run powered_${tag}_sparse $body$control $levels
     }
     set table [meas::read_table [file join $::env(SIGNOFF_DIR) powered_$tag.txt]]
@@ -80,9 +82,7 @@ proc testbench::shunt {} {
 # since the sweep's grid is 1.2% wide and the phase near centre moves 13 degrees a percent
 proc testbench::ac {tag itune {noise 0} {points {}}} {
     variable levels
-    lassign [powered $tag $itune] nodesets supply
-    set body [sources $itune "dc {vdd}" "dc 0 ac 1"]\n[dut]\n$nodesets\n[shunt]
-    append body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    set body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "ac dec 200 300k 30meg\nlet gain = db(v(outp) - v(outn))\nwrdata ac_$tag.txt gain\n"
     if {$noise} {
         append body "noise v(outp,outn) vsig dec 200 300k 30meg\nsetplot noise1\nwrdata noise_$tag.txt inoise_spectrum\n"
@@ -95,7 +95,15 @@ proc testbench::ac {tag itune {noise 0} {points {}}} {
         incr index
     }
     append body ".endc\n"
-    spice::run ac_$tag $body $levels
+
+    # the operating point from klu's power-up nodesets, and from the default solver's
+    # when it fails: at ss_hot tuned to 4.0 MHz klu's end state missed it
+    set circuit [sources $itune "dc {vdd}" "dc 0 ac 1"]\n[dut]
+    lassign [powered $tag $itune] nodesets supply
+    if {[catch {spice::run ac_$tag $circuit\n$nodesets\n[shunt]$body $levels}]} {
+        lassign [powered $tag $itune 1] nodesets supply
+        spice::run ac_${tag}_sparse $circuit\n$nodesets\n[shunt]$body $levels
+    }
     set table [meas::read_table [file join $::env(SIGNOFF_DIR) ac_$tag.txt]]
     set result [meas::band [dict get $table frequency] [dict get $table gain]]
     dict set result freqs [dict get $table frequency]
@@ -178,8 +186,8 @@ proc testbench::tuned {targets {noise {}}} {
 # off at zero supply, klu missed that trivial operating point at ss_cold
 proc testbench::transient {tag itune signal stop step saves} {
     variable levels
-    variable transient_solver
-    set body [sources $itune "pwl(0 0 1u {vdd})" $signal]\n[dut]\n$transient_solver
+    variable signal_solver
+    set body [sources $itune "pwl(0 0 1u {vdd})" $signal]\n[dut]\n$signal_solver
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave [join $saves { }]\n"
     append body "tran $step $stop 0 [expr {$step / 2.0}] uic\nlinearize\n"
     append body "wrdata tran_$tag.txt [join $saves { }]\n.endc\n"

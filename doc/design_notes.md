@@ -222,3 +222,7 @@ The whole IP locked to a 4.0 MHz clock at tt drew 6.05 mW in one transient of th
 A vcm divider of three times the resistance (11 µA instead of 34 µA) saved 74 µW and gave 5.98 mW locked in a CI run, but the cmfb deck's operating point failed at tt and the blocker bench's carrier did not settle within its 0.01 dB at every corner, so the divider is as before.
 
 With the loop in the IP every transistor bench ran slower: the 20 µs power-up before each ac run took 104 s at ss_cold on the default solver against 29 s without the loop, with the same 2207 time points, and 15 s on KLU. The power-up now runs on KLU and falls back to the default solver when KLU fails. At zero supply every node of the off loop floats, and KLU missed that trivial operating point at ss_cold in the hd3, function and acquire benches, so the transients from power-up start from zero on every node (uic), as the supply does. The lock bench's runs with the integrator held stopped on KLU at the end of the supply ramp at ss_cold, with uic and without, once the loop's supply got a meter of its own; the default solver ran them through at twice the time, so the loop runs fall back to it when KLU stops.
+
+The lock bench took 171 to 187 s a corner for the 4.0 MHz clock and 162 to 285 s for the 3.0 MHz one (the `lock` and `lock_3m0` benches of the `.ci/run` of revision d31312b, wall time of each run folder on 8 shared cores, transistors); the 285 s at ss_cold include the default solver's rerun after KLU stopped. The acquire bench took 796, 779, 811 and 544 s at tt, ss_hot, ss_cold and ff_cold. In the same run the clock step from 3.5 to 3.6 MHz overshot by 0.37, 0.34, 0.42 and 4.05%, and lock from power-up took 52.1, 97.5, 88.0 and 30.3 µs.
+
+In that run the blocker bench failed at tt, ss_hot and ff_cold. The out-of-band product at 3.5 MHz, about 100 µV, moved by 1.06° and 0.034 dB over the last 2 µs at tt against the bench's 0.1° and 0.01 dB, and at ss_hot the reference transient stopped with "timestep too small" on inp at its last point, as the hd3 transient had with a shunt on every node. An earlier design run of the same deck at tt, with a tuning current equal to eight digits, passed. With the loop's blocks off, dozens of nodes hang between off devices, and a figure as small as that product now depends on the transient's numerical noise. Holding the off loop's inner nodes (the replica's cell nodes and the limiter's sources) is the next step, and the blocker rows stay failing until it is done.
