@@ -107,17 +107,17 @@ The loop's figures come from the lock, lock_3m0 and acquire benches of `signoff 
 | ripple of the tuning current, 4.0 MHz (% p-p) | ≤ 0.1 | 0.034 | 0.057 | 0.055 | 0.023 | binding |
 | lock time from power-up, 4.0 MHz (µs) | ≤ 200 | 52.1 | 97.5 | 88.0 | 30.3 | binding |
 | overshoot after a 3.5 to 3.6 MHz clock step (%) | ≤ 20 | 0.37 | 0.34 | 0.42 | 4.05 | binding |
-| supply power locked at 4.0 MHz, no signal (mW) | ≤ 6 at tt | 6.10 | not reached² | 5.49¹ | 4.52¹ | missed at tt, pending |
-| supply power of the loop's blocks, 4.0 MHz (mW) | none | 0.72 | not reached² | 0.62 | 0.55 | printed |
-| supply power with lock_en low at the same current (mW) | none | 5.38 | not reached² | 4.86 | 3.97 | printed |
+| supply power locked at 4.0 MHz, no signal (mW) | ≤ 6 at tt | 6.10 | 9.63¹ ² | 5.49¹ | 4.52¹ | missed at tt, pending |
+| supply power of the loop's blocks, 4.0 MHz (mW) | none | 0.72 | 1.11² | 0.62 | 0.55 | printed |
+| supply power with lock_en low at the same current (mW) | none | 5.38 | 8.53² | 4.86 | 3.97 | printed |
 
 The spread of the lock error over the corners, about 1.7%, is not the loop's: a lone replica of the end resonator peaks between 0.8% below and 0.7% above the filter's centre at the filter's own tuning currents, moving with the current, and faster limiter stages, more charge current, another drive level or floor moved every corner alike (`doc/attempts/lock_error_goal_3m0-*.md`). The replica's capacitors and a 15 nA bleed from the integrator centre what is left inside ±1.0%. The loop adds 0.72 mW at tt when locked, most of it the replica's 12 tail units, so the whole IP draws slightly more than the 6 mW goal (`doc/attempts/power_locked-*.md`). With lock_en low the loop draws no current, and the specification's power row is met as before. The lock bench took about 3 minutes (171 to 187 s for the 4.0 MHz bench, 162 to 285 s for the 3.0 MHz one) and the acquire bench 9 to 14 minutes of wall time per corner in that run, on 8 cores shared with the other benches.
 
-¹ Printed only; the goal holds at tt and 3.3 V. ² In that run the filter's operating point at the settled current failed at ss_hot tuned to 4.0 MHz (a transient operating point, which the benches refuse) after the loop had settled at 23.19 µA; the figure in the table is from the `.ci/run` of ce0e413 (same loop, a lighter vcm divider since put back). The ac run now falls back to the default solver's power-up nodesets when those of KLU miss the operating point, which that run did not hold yet.
+¹ Printed only; the goal holds at tt and 3.3 V. ² In that run the filter's operating point at the settled current failed at ss_hot tuned to 4.0 MHz (a transient operating point, which the benches refuse) after the loop had settled at 23.19 µA. These figures are from the `.ci/run` of revision 3ac0dae, whose ac runs fall back to the default solver's power-up nodesets when KLU's miss the operating point; the other loop figures of that run equal these.
 
-With the tuning loop the `.ci/run` is not yet green. In the `.ci/run` of revision d31312b, in a clean clone beside ../shared with an empty HOME, the filter's spec check took 1776 s of wall time, against 738 s before the loop, because every transistor bench now carries the loop's blocks (off) and the acquire bench takes 9 to 14 minutes a corner. It failed on three counts, and the run was stopped before its planted faults: the operating point of one ac run (mismatch sample 16 at tt, and the filter at ss_hot at the loop's 4.0 MHz current), which the fallback to the default solver's nodesets in `testbench::ac` now addresses but no full run has held; and the blocker bench at tt, ss_hot and ff_cold. The blocker's out-of-band product at 3.5 MHz, about 100 µV, moved by 1° over its last 2 µs at tt, and at ss_hot the transient stopped with "timestep too small" at its last point. Two runs of the same deck, with tuning currents equal to eight digits, passed and failed, so the small product now sits at the numerical noise of the transient with the off loop's floating nodes. These stay open with the CI time (the aim is 30 minutes). CI stops at the first configuration that fails, so that run did not reach the drawn core's. `signoff run signoff/gyrator_core.toml` on the same netlists (`cmfb_dda` now takes a size parameter, 1 in the core) ended in SIGNOFF PASS in a local run.
+With the tuning loop the `.ci/run` is not yet green. In the `.ci/run` of revision d31312b, in a clean clone beside ../shared with an empty HOME, the filter's spec check took 1776 s of wall time, against 738 s before the loop, because every transistor bench now carries the loop's blocks (off) and the acquire bench takes 9 to 14 minutes a corner. It failed on the operating point of two ac runs (mismatch sample 16 at tt and 4 µA, and the filter at ss_hot at the loop's 4.0 MHz current) and on the blocker bench at tt, ss_hot and ff_cold, whose out-of-band product at 3.5 MHz (about 100 µV) moved 1° between its windows on KLU. Revision 3ac0dae falls back to the default solver's power-up nodesets and runs the signal transients on the default solver. In its `.ci/run` (same setup) the ss_hot lock run, hd3, function, model and cmfb passed and the blocker passed at tt, ss_cold and ff_cold, but the operating point of mismatch sample 16 still failed, also with a 10 or 100 GΩ shunt when rerun by hand, and the blocker's product at ss_hot moved 0.119° against its 0.1°. Both stay open: the off loop's inner nodes (the replica's cell nodes, the limiter's sources) must be held so that no operating point depends on a shunt, and CI's time brought back under 30 minutes. `make` runs the ac bench at tt with its mismatch samples, so it stops at the same sample. CI stops at the first configuration that fails, so these runs did not reach the drawn core's. `signoff run signoff/gyrator_core.toml` on the same netlists (`cmfb_dda` now takes a size parameter, 1 in the core) ended in SIGNOFF PASS in a local run.
 
-The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters.
+The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters. It is generated by `make datasheet` from a finished sign-off run, and the one committed is still that of revision f8a0886, without the loop: no run with the loop has finished yet, so `doc/datasheet.in` holds the loop's section, the clk and lock_en pins and the figures above, and `doc/lock_powerup.png` is not drawn yet.
 
 ## Layout
 

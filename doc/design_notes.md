@@ -225,4 +225,4 @@ With the loop in the IP every transistor bench ran slower: the 20 µs power-up b
 
 The lock bench took 171 to 187 s a corner for the 4.0 MHz clock and 162 to 285 s for the 3.0 MHz one (the `lock` and `lock_3m0` benches of the `.ci/run` of revision d31312b, wall time of each run folder on 8 shared cores, transistors); the 285 s at ss_cold include the default solver's rerun after KLU stopped. The acquire bench took 796, 779, 811 and 544 s at tt, ss_hot, ss_cold and ff_cold. In the same run the clock step from 3.5 to 3.6 MHz overshot by 0.37, 0.34, 0.42 and 4.05%, and lock from power-up took 52.1, 97.5, 88.0 and 30.3 µs.
 
-In that run the blocker bench failed at tt, ss_hot and ff_cold. The out-of-band product at 3.5 MHz, about 100 µV, moved by 1.06° and 0.034 dB over the last 2 µs at tt against the bench's 0.1° and 0.01 dB, and at ss_hot the reference transient stopped with "timestep too small" on inp at its last point, as the hd3 transient had with a shunt on every node. An earlier design run of the same deck at tt, with a tuning current equal to eight digits, passed. With the loop's blocks off, dozens of nodes hang between off devices, and a figure as small as that product now depends on the transient's numerical noise. Holding the off loop's inner nodes (the replica's cell nodes and the limiter's sources) is the next step, and the blocker rows stay failing until it is done.
+In that run the blocker bench failed at tt, ss_hot and ff_cold. The out-of-band product at 3.5 MHz, about 100 µV, moved by 1.06° and 0.034 dB over the last 2 µs at tt against the bench's 0.1° and 0.01 dB, and at ss_hot the reference transient stopped with "timestep too small" on inp at its last point, as the hd3 transient had with a shunt on every node. Rerun by hand, the failing deck gave the same 1.06° on KLU, and on the default solver the product held within 0.0001° and 0.00002 dB, in 78 s against 107 s (tt). The signal transients now run on the default solver. In the next `.ci/run` (revision 3ac0dae) the blocker passed at tt, ss_cold and ff_cold, and at ss_hot the product moved 0.119° against 0.1°, so with the loop's blocks off dozens of nodes hanging between off devices still put a figure that small near the transient's numerical noise. The same run lost the operating point of mismatch sample 16 at tt and 4 µA with KLU's and with the default solver's nodesets, and a rerun by hand with a 10 or 100 GΩ shunt failed as well. Holding the off loop's inner nodes (the replica's cell nodes and the limiter's sources) is the next step.
