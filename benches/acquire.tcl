@@ -57,11 +57,7 @@ proc acquire::stepped {map} {
     set itune [lock::start 3.5e6]
     set clock [lock::stepped 3.5e6 3.6e6 $step $stop]
     set table [lock::run step $clock $stop [lock::voltage $map $itune]]
-    set early [before $table $step]
-    if {[catch {meas::settled [dict get $early time] [dict get $early i(vmeter)] [expr {1.0 / 3.5e6}] 14 0.003} result]} {
-        error "acquire: step_3m5: $result"
-    }
-    set first [dict get $result mean]
+    set first [dict get [lock::steady step_3m5 [before $table $step] i(vmeter) 3.5e6 14 0.003] mean]
     set last [dict get [lock::settled step_3m6 $table 3.6e6] mean]
     testbench::figure itune_step_3m5_ua [expr {$first * 1e6}]
     testbench::figure itune_step_3m6_ua [expr {$last * 1e6}]

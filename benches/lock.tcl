@@ -58,13 +58,7 @@ proc lock::nodesets {tag body} {
     set deck "vdd vdd 0 pwl(0 0 1u {vdd})\n$body\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append deck "save allv\ntran 100n 20u 19.8u 10n\nwrdata powered_$tag.txt allv\n.endc\n"
     spice::run powered_$tag $deck
-    set lines {}
-    dict for {name values} [meas::read_table [file join $::env(SIGNOFF_DIR) powered_$tag.txt]] {
-        if {[string first # $name] < 0 && $name ne "time"} {
-            lappend lines ".nodeset v($name)=[lindex $values end]"
-        }
-    }
-    return [join $lines \n]
+    return [testbench::nodesets powered_$tag.txt]
 }
 
 # peak of the replica's a node for an ac current into it, at a host current
@@ -166,27 +160,27 @@ proc lock::run {tag clock stop {start {}}} {
     return [meas::read_table [file join $::env(SIGNOFF_DIR) loop_$tag.txt]]
 }
 
-# mean, ripple and drift of the tuning current over the last windows
-proc lock::settled {tag table frequency} {
-    variable window
-    variable drift
-    set count [expr {int(round($window * $frequency))}]
-    if {[catch {meas::settled [dict get $table time] [dict get $table i(vmeter)] \
-            [expr {1.0 / $frequency}] $count $drift} result]} {
+# mean, ripple and drift of one column over its last two windows of count periods
+proc lock::steady {tag table column frequency count tolerance} {
+    if {[catch {meas::settled [dict get $table time] [dict get $table $column] \
+            [expr {1.0 / $frequency}] $count $tolerance} result]} {
         error "lock: $tag: $result"
     }
     return $result
 }
 
-# mean supply of the loop's blocks over the last window of a settled record
+# the tuning current over the windows of the lock runs
+proc lock::settled {tag table frequency} {
+    variable window
+    variable drift
+    return [steady $tag $table i(vmeter) $frequency [expr {int(round($window * $frequency))}] $drift]
+}
+
+# mean supply of the loop's blocks over the same windows
 proc lock::supply {tag table frequency} {
     variable window
     set count [expr {int(round($window * $frequency))}]
-    if {[catch {meas::settled [dict get $table time] [dict get $table i(vsupply)] \
-            [expr {1.0 / $frequency}] $count 0.002} result]} {
-        error "lock: $tag supply: $result"
-    }
-    return [dict get $result mean]
+    return [dict get [steady "$tag supply" $table i(vsupply) $frequency $count 0.002] mean]
 }
 
 # tuning current locked to a clock, from the current at which the replica peaks

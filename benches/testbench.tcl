@@ -59,15 +59,19 @@ proc testbench::powered {tag itune {sparse 0}} {
     if {$sparse || [catch {spice::run powered_$tag $body\n$transient_solver$control $levels}]} {
         spice::run powered_${tag}_sparse $body$control $levels
     }
-    set table [meas::read_table [file join $::env(SIGNOFF_DIR) powered_$tag.txt]]
+    set supply [dict get [meas::read_table [file join $::env(SIGNOFF_DIR) supply_$tag.txt]] i(vmeter)]
+    return [list [nodesets powered_$tag.txt] [lindex $supply end]]
+}
+
+# the last node voltages of a table that saved allv, as nodesets
+proc testbench::nodesets {name} {
     set lines {}
-    dict for {name values} $table {
-        if {[string first # $name] < 0 && $name ne "time"} {
-            lappend lines ".nodeset v($name)=[lindex $values end]"
+    dict for {node values} [meas::read_table [file join $::env(SIGNOFF_DIR) $name]] {
+        if {[string first # $node] < 0 && $node ne "time"} {
+            lappend lines ".nodeset v($node)=[lindex $values end]"
         }
     }
-    set supply [dict get [meas::read_table [file join $::env(SIGNOFF_DIR) supply_$tag.txt]] i(vmeter)]
-    return [list [join $lines \n] [lindex $supply end]]
+    return [join $lines \n]
 }
 
 # 1 Tohm from every node to ground for an operating point of the whole IP
