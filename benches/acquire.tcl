@@ -5,8 +5,12 @@ namespace eval acquire {
     # the loop starts from the replica's own peak, 5 to 7% of tuning current from
     # its lock, so the state before the step is judged over 4 us windows against
     # 0.3%, and the final one over the lock bench's windows against 0.1%
-    variable step 40e-6
-    variable stop 90e-6
+    variable step 28e-6
+    variable stop 72e-6
+
+    # power-up runs long enough for the slowest lock seen (97 us at ss_hot) and two windows
+    # after it, and once more up to the lock-time bound when the loop has not settled by then
+    variable powerup {120e-6 220e-6}
 }
 
 # records up to a time
@@ -31,8 +35,14 @@ proc acquire::before {table time} {
 # lock time from power-up with lock_en tied high, itune open and the clock running
 # at 4.0 MHz, where the floor lies furthest below the lock
 proc acquire::powerup {} {
-    set table [lock::run powerup [lock::clock 4e6] 160e-6]
-    set mean [dict get [lock::settled powerup $table 4e6] mean]
+    variable powerup
+    lassign $powerup first second
+    set table [lock::run powerup [lock::clock 4e6] $first]
+    if {[catch {lock::settled powerup $table 4e6} result]} {
+        set table [lock::run powerup_long [lock::clock 4e6] $second]
+        set result [lock::settled powerup $table 4e6]
+    }
+    set mean [dict get $result mean]
     testbench::figure itune_powerup_ua [expr {$mean * 1e6}]
     set time [meas::settle [dict get $table time] [dict get $table i(vmeter)] $mean [expr {0.002 * $mean}]]
     testbench::figure lock_time_us [expr {$time * 1e6}]
@@ -65,12 +75,15 @@ proc acquire::stepped {map} {
         [meas::overshoot [dict get $table time] [dict get $table i(vmeter)] $step $first $last]
 }
 
-proc acquire::main {} {
-    set map [lock::map]
-    powerup
-    stepped $map
+# powerup: lock time from power-up; step: overshoot after the clock step
+proc acquire::main {what} {
+    switch -- $what {
+        powerup {powerup}
+        step {stepped [lock::map]}
+        default {error "acquire: run powerup or step, not '$what'"}
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    acquire::main
+    acquire::main [lindex $::argv 0]
 }

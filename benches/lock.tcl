@@ -10,8 +10,8 @@ namespace eval lock {
         "vsupply vdd vloop 0"
         "xsource vloop 0 en enb int tout vnb vbp vbpr tuning_source"
         "xdrive vloop 0 clk enb clkp clkn rap ran vbpr vbpc clock_drive"
-        "xreplica vloop 0 rap ran rbp rbn vcm vbpr vbpc vbpd vbnc gyrator_replica"
-        "xdetect vloop 0 enb rbp rbn clkp clkn int vcm vnb vbpr vbpc lock_detector"
+        "xreplica vloop 0 enb rap ran rbp rbn vcm vbpr vbpc vbpd vbnc gyrator_replica"
+        "xdetect vloop 0 en enb rbp rbn clkp clkn int vcm vnb vbpr vbpc lock_detector"
     }
 
     # clock edges and the step bound of every loop transient
@@ -66,7 +66,7 @@ proc lock::replica {tag itune} {
     set body [join [list \
         "iitune vdd itune dc $itune" \
         "xbias vdd 0 itune vbp vbpc vbpd vbnc vcm bias_tree" \
-        "xreplica vdd 0 ap an bp bn vcm vbp vbpc vbpd vbnc gyrator_replica" \
+        "xreplica vdd 0 0 ap an bp bn vcm vbp vbpc vbpd vbnc gyrator_replica" \
         "idrivep 0 ap dc 0 ac 0.5" \
         "idriven 0 an dc 0 ac -0.5"] \n]
     set deck "vdd vdd 0 {vdd}\n$body\n[nodesets replica_$tag $body]\n"
@@ -149,8 +149,8 @@ proc lock::run {tag clock stop {start {}}} {
     # from power-up every node starts at zero (uic), as the supply does; with the integrator
     # held, uic stopped the run at the end of the supply ramp, and the operating point holds
     set start_option [expr {$start eq {} ? " uic" : ""}]
-    set control "\n.control\nset wr_singlescale\nset wr_vecnames\nsave i(vmeter) i(vsupply)\n"
-    append control "tran 10n $stop 0 $step$start_option\nlinearize\nwrdata loop_$tag.txt i(vmeter) i(vsupply)\n.endc\n"
+    set control "\n.control\nset wr_singlescale\nset wr_vecnames\nsave i(vmeter) i(vsupply) v(int)\n"
+    append control "tran 10n $stop 0 $step$start_option\nlinearize\nwrdata loop_$tag.txt i(vmeter) i(vsupply) v(int)\n.endc\n"
 
     # klu, and the default solver when klu stops: at ss_cold klu stopped at the end of
     # the supply ramp with the integrator held, where the default solver ran through
@@ -184,9 +184,14 @@ proc lock::supply {tag table frequency} {
 }
 
 # tuning current locked to a clock, from the current at which the replica peaks
+# a loop still moving at the end of its run, as one driven to a rail of the tuning
+# source is, runs once more from the integrator voltage where the first run ended
 proc lock::locked {tag frequency map stop} {
     set itune [start $frequency]
     set table [run $tag [clock $frequency] $stop [voltage $map $itune]]
+    if {[catch {settled $tag $table $frequency}]} {
+        set table [run ${tag}_more [clock $frequency] $stop [lindex [dict get $table v(int)] end]]
+    }
     return [list $itune [settled $tag $table $frequency] $table]
 }
 
@@ -199,7 +204,7 @@ proc lock::main {frequencies} {
     set map [map]
     foreach frequency $frequencies {
         set label [string map {. m} [format %.1f [expr {$frequency / 1e6}]]]
-        lassign [locked $label $frequency $map 50e-6] start result table
+        lassign [locked $label $frequency $map 40e-6] start result table
         set itune [dict get $result mean]
         testbench::figure itune_start_${label}_ua [expr {$start * 1e6}]
         testbench::figure itune_locked_${label}_ua [expr {$itune * 1e6}]

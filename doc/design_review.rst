@@ -307,7 +307,7 @@ The section of the plan on the tuning loop was read against the whole plan and w
    * - 39
      - Acquisition from power-up at every corner, frequency and sample would add 27 to 44 minutes to CI.
      - serious
-     - Lock error and ripple come from 50 µs transients that start from the current where the replica's own ac response peaks, with the integrator held there through the supply ramp. Power-up runs only from the floor with a 4.0 MHz clock, and the clock step only from 3.5 MHz, in a bench of their own.
+     - Lock error and ripple come from 40 µs transients that start from the current where the replica's own ac response peaks, with the integrator held there through the supply ramp. Power-up runs only from the floor with a 4.0 MHz clock, and the clock step only from 3.5 MHz, each in a bench of its own.
      - CI's wall time in the README. The lock bench's time per corner in the design notes.
 
-The minor points were taken into the plan. The B node peaks at the clock's edges and crosses zero between them at lock, so the commutator is aligned to the edges. No ceiling rule against the third harmonic was kept. The ceiling comes from the same constant-gm reference as the floor, 18.4 to 31.3 µA over the corners (1.35 times the 4.0 MHz current at ss_hot), and at ff_cold it tunes the replica to about 7.3 MHz, below three times a 3.0 MHz clock (scratch runs of the tuning source with int forced, schematic). A start from the ceiling is run in the limits of the loop, outside this review. The phase margin at ff_cold tuned to 3.0 MHz is covered by the clock step, whose overshoot shows it.
+The minor points were taken into the plan. The B node peaks at the clock's edges and crosses zero between them at lock, so the commutator is aligned to the edges. No ceiling rule against the third harmonic was kept. The ceiling comes from the same constant-gm reference as the floor. It was 18.4 to 31.3 µA over the corners (1.35 times the 4.0 MHz current at ss_hot), and at ff_cold it tuned the replica to about 7.3 MHz, below three times a 3.0 MHz clock (scratch runs of the tuning source with int forced, schematic). Since the ceiling took a cascode it is 16.1 to 29.2 µA, at least 1.25 times the 4.0 MHz current of every corner, and lower at every corner than before, so the replica at ff_cold stays below the 7.3 MHz found then (an inference from the lower current; the replica was not run at the new ceiling). A start from the ceiling is run in the limits of the loop, outside this review. The phase margin at ff_cold tuned to 3.0 MHz is covered by the clock step, whose overshoot shows it.

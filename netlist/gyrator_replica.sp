@@ -1,4 +1,4 @@
-.subckt gyrator_replica vdd vss ap an bp bn vcm vbp vbpc vbpd vbnc
+.subckt gyrator_replica vdd vss enb ap an bp bn vcm vbp vbpc vbpd vbnc
 * gyrator at a third of the core, n = 2 against 6
 xgm1 vdd vss ap an bp bn cmb vbp vbpc vbpd vbnc vcm gm_core n=2
 xcmfb1 vdd vss bp bn vcm cmb vbp vbpc cmfb_dda n=0.5
@@ -26,6 +26,11 @@ xcap ap vss cap_cmim w=45.12u l=45.12u
 xcan an vss cap_cmim w=45.12u l=45.12u
 xcbp bp vss cap_cmim w=45.88u l=45.88u
 xcbn bn vss cap_cmim w=45.88u l=45.88u
+
+* off state, the common-mode lines that the off cmfb cells leave open held at vss,
+* which holds every load of the cells off
+xoffa cma enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoffb cmb enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * estimated wire loads
 xpap ap vss cparasitic c=15f

@@ -1,9 +1,14 @@
-.subckt lock_detector vdd vss enb bp bn clkp clkn int vcm vnb vbp vbpc
+.subckt lock_detector vdd vss lock_en enb bp bn clkp clkn int vcm vnb vbp vbpc
 * limiter, five nmos stages of gain 3.5 on tails from the loop's reference
 * the 0.3 mV at the b nodes of a replica far below the clock still switches the commutator
 * stages 1 to 2 and 3 to 4 are dc coupled, each stage's offset staying far inside
 * the next one's range, and the others through 2 pF and 2 Mohm of rhigh, whose
 * 40 kHz corner leads the carrier by under 1 degree, so its tempco barely moves the lock
+
+* the couplings' bias, vcm while locked; with lock_en low it is cut from vcm and the
+* coupled gates are held at vss, so the couplings draw no charge from vcm at power-up
+* an nmos switch: a pmos one, its body at vdd, cost the loop's transients 22% more newton iterations
+xvcm vcmd lock_en vcm vss sg13_hv_nmos w=1u l=0.45u
 
 * limiter stages 1 and 2, from the replica's b nodes
 xt1 s1 vnb vss vss sg13_hv_nmos w=12.8u l=2u ng=2
@@ -21,8 +26,8 @@ xr2n vdd o2n vss rppd w=0.5u l=98u
 * coupling to stage 3
 xc3p o2p i3p cap_cmim w=36.5u l=36.5u
 xc3n o2n i3n cap_cmim w=36.5u l=36.5u
-xb3p i3p vcm vss rhigh w=0.5u l=617u
-xb3n i3n vcm vss rhigh w=0.5u l=617u
+xb3p i3p vcmd vss rhigh w=0.5u l=617u
+xb3n i3n vcmd vss rhigh w=0.5u l=617u
 
 * limiter stages 3 and 4
 xt3 s3 vnb vss vss sg13_hv_nmos w=12.8u l=2u ng=2
@@ -40,8 +45,8 @@ xr4n vdd o4n vss rppd w=0.5u l=98u
 * coupling to stage 5
 xc5p o4p i5p cap_cmim w=36.5u l=36.5u
 xc5n o4n i5n cap_cmim w=36.5u l=36.5u
-xb5p i5p vcm vss rhigh w=0.5u l=617u
-xb5n i5n vcm vss rhigh w=0.5u l=617u
+xb5p i5p vcmd vss rhigh w=0.5u l=617u
+xb5n i5n vcmd vss rhigh w=0.5u l=617u
 
 * limiter stage 5
 xt5 s5 vnb vss vss sg13_hv_nmos w=12.8u l=2u ng=2
@@ -53,8 +58,8 @@ xr5n vdd o5n vss rppd w=0.5u l=98u
 * coupling to the commutator
 xc6p o5p i6p cap_cmim w=36.5u l=36.5u
 xc6n o5n i6n cap_cmim w=36.5u l=36.5u
-xb6p i6p vcm vss rhigh w=0.5u l=617u
-xb6n i6n vcm vss rhigh w=0.5u l=617u
+xb6p i6p vcmd vss rhigh w=0.5u l=617u
+xb6n i6n vcmd vss rhigh w=0.5u l=617u
 
 * commutator pair, tail from the tail mirror
 * about 1/53 of a tail unit, so the charge current follows the tuning current
@@ -78,11 +83,28 @@ xpx px px vdd vdd sg13_hv_pmos w=1u l=4u
 xpo po px vdd vdd sg13_hv_pmos w=1u l=4u
 xpoc int vbpc po vdd sg13_hv_pmos w=1u l=1u
 
-* off state, the replica's b nodes and the commutator's open nodes held at vss
+* off state, every node that the off tails and switches leave open held at a rail
+* the replica's b nodes, the coupled gates and the commutator's nodes at vss
 xoffp bp enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoffn bn enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoffs cs enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoff1 d1 enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoff2 d2 enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoffo po enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoffct ct enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoffx x enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoffy y enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoff3p i3p enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoff3n i3n enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoff5p i5p enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoff5n i5n enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoff6p i6p enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoff6n i6n enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* the limiter's sources and the x mirror's gate at vdd, where their pairs and devices are off
+xoffs1 s1 lock_en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xoffs2 s2 lock_en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xoffs3 s3 lock_en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xoffs4 s4 lock_en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xoffs5 s5 lock_en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xoffpx px lock_en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 .ends lock_detector

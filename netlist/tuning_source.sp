@@ -44,7 +44,13 @@ xcpole vg vss cap_cmim w=36.5u l=36.5u
 * the 48 kohm degeneration sets about 70 uS from int to itune
 xtune td vg ts vss sg13_hv_nmos w=10u l=2u ng=2
 xrdeg ts tc vss rppd w=0.5u l=94u
-xceil tc vnb vss vss sg13_hv_nmos w=16u l=2u ng=2 $ ceiling, 2 of the reference here and 8 at itune
+xceil tx vnb vss vss sg13_hv_nmos w=16u l=2u ng=2 $ ceiling, 2 of the reference here and 8 at itune
+* cascode of the ceiling, so that at the ceiling the current no longer rises with the integrator
+* its gate sits at vt + 2.4 vov, from a diode at six times the ceiling's current density
+* on a quarter of the reference current
+xceilc tc vcas tx vss sg13_hv_nmos w=16u l=2u ng=2
+xcasp vcas vref vdd vdd sg13_hv_pmos w=1u l=2u
+xcasd vcas vcas vss vss sg13_hv_nmos w=0.5u l=3u
 xmirr td td vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 xcmirr td vdd cap_cmim w=44.6u l=44.6u $ 3 pF, a 1 MHz pole against the clock's kicks on the tuning current
 xmiro tout td vdd vdd sg13_hv_pmos w=40u l=1u ng=8
@@ -67,4 +73,10 @@ xoffn rn enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoffs ts enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xofft tc enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xoffo tout enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* the floor's diodes and the output mirror's gate, which carry no current here, held at a rail
+xofffe fe enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xofffm fm lock_en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xofftd td lock_en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xofftx tx enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoffcas vcas enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 .ends tuning_source

@@ -155,7 +155,7 @@ The record targets and `make crossings` run outside CI, two runs at a time (`JOB
 | `netlist/` | one hand-written SPICE block a file: `gm_core`, `cmfb_dda`, `gyrator_core`, `bias_tree`, `sf_buffer`, `filter`, the loop's `clock_drive`, `gyrator_replica`, `lock_detector`, `tuning_source` and `tuning_loop`, and `ashtune` |
 | `model/` | the Verilog-A transconductor `gm_cell.va` and follower `buffer.va`, and the model filter `filter.sp` |
 | `layout/` | the drawing script of `gyrator_core`, its picture script, and the finger merge of its extraction |
-| `benches/` | Tcl command benches `ac`, `hd3`, `blocker`, `function`, `core`, `model`, `gm_block`, `headroom`, the loop's `lock` and `acquire`, the record benches `sweep`, `twotone`, `response`, `blocking`, the plain deck `cmfb` and its netlist check |
+| `benches/` | Tcl command benches `ac`, `hd3`, `blocker`, `function`, `core`, `model`, `gm_block`, `headroom`, the loop's `lock` and `acquire` (with its `step` bench), the record benches `sweep`, `twotone`, `response`, `blocking`, the plain deck `cmfb` and its netlist check |
 | `meas/` | the Tcl package that finds edges, centre, gain, rejection, tone levels, intermodulation, noise, phase margin and settling, a resonance peak, a settled loop current, its ripple and a step's overshoot, takes the model's parameters from block runs, and runs ngspice |
 | `tests/` | tcltest cases for `meas/`, the model's parameter extraction and level search (with stand-in cells run through ngspice), the finger merge, the netlist check, the headroom, blocker, blocking and response benches and the datasheet table, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the filter's configuration (kind models), the drawn core's configuration (kind analog), the locked limits and the pending list |

@@ -225,4 +225,9 @@ With the loop in the IP every transistor bench ran slower: the 20 µs power-up b
 
 The lock bench took 171 to 187 s a corner for the 4.0 MHz clock and 162 to 285 s for the 3.0 MHz one (the `lock` and `lock_3m0` benches of the `.ci/run` of revision d31312b, wall time of each run folder on 8 shared cores, transistors); the 285 s at ss_cold include the default solver's rerun after KLU stopped. The acquire bench took 796, 779, 811 and 544 s at tt, ss_hot, ss_cold and ff_cold. In the same run the clock step from 3.5 to 3.6 MHz overshot by 0.37, 0.34, 0.42 and 4.05%, and lock from power-up took 52.1, 97.5, 88.0 and 30.3 µs.
 
-In that run the blocker bench failed at tt, ss_hot and ff_cold. The out-of-band product at 3.5 MHz, about 100 µV, moved by 1.06° and 0.034 dB over the last 2 µs at tt against the bench's 0.1° and 0.01 dB, and at ss_hot the reference transient stopped with "timestep too small" on inp at its last point, as the hd3 transient had with a shunt on every node. Rerun by hand, the failing deck gave the same 1.06° on KLU, and on the default solver the product held within 0.0001° and 0.00002 dB, in 78 s against 107 s (tt). The signal transients now run on the default solver. In the next `.ci/run` (revision 3ac0dae) the blocker passed at tt, ss_cold and ff_cold, and at ss_hot the product moved 0.119° against 0.1°, so with the loop's blocks off dozens of nodes hanging between off devices still put a figure that small near the transient's numerical noise. The same run lost the operating point of mismatch sample 16 at tt and 4 µA with KLU's and with the default solver's nodesets, and a rerun by hand with a 10 or 100 GΩ shunt failed as well. Holding the off loop's inner nodes (the replica's cell nodes and the limiter's sources) is the next step.
+In that run the blocker bench failed at tt, ss_hot and ff_cold. The out-of-band product at 3.5 MHz, about 100 µV, moved by 1.06° and 0.034 dB over the last 2 µs at tt against the bench's 0.1° and 0.01 dB, and at ss_hot the reference transient stopped with "timestep too small" on inp at its last point, as the hd3 transient had with a shunt on every node. Rerun by hand, the failing deck gave the same 1.06° on KLU, and on the default solver the product held within 0.0001° and 0.00002 dB, in 78 s against 107 s (tt). The signal transients now run on the default solver. In the next `.ci/run` (revision 3ac0dae) the blocker passed at tt, ss_cold and ff_cold, and at ss_hot the product moved 0.119° against 0.1°, so with the loop's blocks off dozens of nodes hanging between off devices still put a figure that small near the transient's numerical noise. The same run lost the operating point of mismatch sample 16 at tt and 4 µA with KLU's and with the default solver's nodesets, and a rerun by hand with a 10 or 100 GΩ shunt failed as well. Holding the off loop's inner nodes was the next step.
+
+The detector's three AC couplings were biased from vcm through 2 MΩ. At power-up the limiter's drains rise with the supply, kick the six coupled gates up through 2 pF, and the gates then discharge into vcm with a 4 µs time constant: about 6 µA at first into vcm's divider (about 22 kΩ), still moving vcm by a few mV over the blocker bench's windows at 16 to 26 µs. In a 20 µs power-up of the whole IP at tt (mismatch sample 16, 4 µA, scratch copy of the ac bench's deck) the coupled gates still moved 54 mV between 15 and 20 µs, and with them vcm and 869 nodes of the filter by more than 1 mV, so the nodesets taken at 20 µs were not an operating point. With lock_en low the couplings now take their bias through an NMOS switch from vcm and the coupled gates are held at vss; the limiter's sources and the x mirror's gate are held at vdd by PMOS switches on lock_en, the commutator's tail, the x and y diodes, the replica's two common-mode lines, the floor's diode and the output mirror's gate at a rail. In the same power-up only 36 nodes then moved by more than 1 mV, all inside the replica's cells, and the operating point of that sample converged from its nodesets at the first try. Those cell nodes still hang between the off tails and the cascodes, which a switch outside `gm_core` cannot reach, so the ac decks keep their 1 TΩ shunt; without it the same operating point still failed. The ac bench at tt with its 16 mismatch samples then passed on KLU's nodesets alone, and the blocker bench at ss_hot passed with its product at 51.3 µV (`signoff sim build/dev/ashtune.toml ac --corner tt` and `blocker --corner ss_hot`, schematic loop, extracted core). Every lock figure at tt moved by less than 0.01% of centre. A PMOS switch with its body at vdd first took that place: the loop's power-up then needed 300181 Newton iterations for 70 µs against 246027 before, and 37% more time, while an NMOS switch on lock_en needs 245847 (scratch power-ups of the acquire bench's deck at tt, 70 µs, `rusage`).
+
+With the commutator's phases swapped (the planted fault) the loop leaves the lock from its held start and runs to the ceiling, but the ceiling's NMOS, 2 µm long, let the tuning current creep up by about 6% a volt while the integrator climbed to vdd at about 25 mV/µs: 50 µs after the start at tt the current still rose 3.1% between the last two windows, and the bench stopped without a figure. The ceiling now has a cascode of the same size, its gate from a diode at six times the ceiling's current density on a quarter of the reference current (0.8 µA at tt, 2.6 µW). With the integrator forced from 1.6 to 3.0 V the tuning current moves 0.2 to 0.4% where it moved 6% (scratch runs of `bias_tree` and `tuning_source` with int forced, schematic): the ceiling is 24.6 µA at tt, 29.2 µA at ss_hot, 16.1 µA at ss_cold and 22.9 µA at ff_cold, at least 1.25 times the 4.0 MHz current of every corner (23.2 µA at ss_hot, 12.9 µA at ss_cold). A lock run that has not settled at its end now runs once more from the integrator voltage where it ended. The faulted loop then settles at the ceiling and the lock error at tt is +39.4% (`signoff sim` of the lock bench at tt on a patched copy).
+
