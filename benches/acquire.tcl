@@ -8,9 +8,9 @@ namespace eval acquire {
     variable step 28e-6
     variable stop 72e-6
 
-    # power-up runs long enough for the slowest lock seen (97 us at ss_hot) and two windows
+    # power-up runs long enough for the slowest lock seen (107 us at ss_hot) and two windows
     # after it, and once more up to the lock-time bound when the loop has not settled by then
-    variable powerup {120e-6 220e-6}
+    variable powerup {140e-6 220e-6}
 }
 
 # records up to a time

@@ -185,12 +185,15 @@ proc lock::supply {tag table frequency} {
 
 # tuning current locked to a clock, from the current at which the replica peaks
 # a loop still moving at the end of its run, as one driven to a rail of the tuning
-# source is, runs once more from the integrator voltage where the first run ended
+# source is, runs once more for twice as long from the integrator voltage where the
+# first run ended: with the commutator's phases swapped the current reached the floor
+# 28 us into a second run at ss_hot, and at ss_cold it still crept 0.19% along the
+# ceiling's knee 40 us into it
 proc lock::locked {tag frequency map stop} {
     set itune [start $frequency]
     set table [run $tag [clock $frequency] $stop [voltage $map $itune]]
     if {[catch {settled $tag $table $frequency}]} {
-        set table [run ${tag}_more [clock $frequency] $stop [lindex [dict get $table v(int)] end]]
+        set table [run ${tag}_more [clock $frequency] [expr {2.0 * $stop}] [lindex [dict get $table v(int)] end]]
     }
     return [list $itune [settled $tag $table $frequency] $table]
 }

@@ -96,24 +96,24 @@ The whole `.ci/run` of revision f8a0886 took 18 min 48 s of wall time on 8 cores
 
 ### Tuning loop
 
-The loop's figures come from the lock, lock_3m0 and acquire benches of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision d31312b: the loop's blocks schematic, the extracted core in the filter. Each lock run finds the tuning current at which the replica alone peaks at the clock (ac), holds the integrator there through the supply ramp, runs 50 µs, and takes the tuning current settled over the last 8 µs. The filter's ac at that current gives its centre, and the lock error is that centre against the clock. Lock time is from power-up with lock_en high, itune open and a 4.0 MHz clock, to the tuning current within 0.2% of its final value. The locked power is the filter's supply at the settled current with lock_en low plus the supply of the loop's blocks, metered apart in the lock run.
+The loop's figures come from the lock, lock_3m0, acquire and step benches of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 3fcf54f: the loop's blocks schematic, the extracted core in the filter. Each lock run finds the tuning current at which the replica alone peaks at the clock (ac), holds the integrator there through the supply ramp, runs 40 µs (once more from the integrator voltage where it ended, if the current is still moving), and takes the tuning current settled over the last 8 µs. The filter's ac at that current gives its centre, and the lock error is that centre against the clock. Lock time is from power-up with lock_en high, itune open and a 4.0 MHz clock, to the tuning current within 0.2% of its final value. The locked power is the filter's supply at the settled current with lock_en low plus the supply of the loop's blocks, metered apart in the lock run.
 
 | Figure | Goal | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
-| lock error, 3.0 MHz clock (%) | within ±1.0 | −0.28 | −0.85 | −0.06 | +0.89 | binding |
-| lock error, 4.0 MHz clock (%) | within ±1.0 | +0.11 | −0.06² | +0.27 | +0.91 | binding |
+| lock error, 3.0 MHz clock (%) | within ±1.0 | −0.28 | −0.85 | −0.05 | +0.89 | binding |
+| lock error, 4.0 MHz clock (%) | within ±1.0 | +0.11 | −0.07 | +0.27 | +0.91 | binding |
 | lock error against the ±0.5% goal | within ±0.5 | as above | | | | missed at ss_hot and ff_cold, pending |
-| ripple of the tuning current, 3.0 MHz (% p-p) | ≤ 0.1 | 0.025 | 0.024 | 0.029 | 0.025 | binding |
-| ripple of the tuning current, 4.0 MHz (% p-p) | ≤ 0.1 | 0.034 | 0.057 | 0.055 | 0.023 | binding |
-| lock time from power-up, 4.0 MHz (µs) | ≤ 200 | 52.1 | 97.5 | 88.0 | 30.3 | binding |
-| overshoot after a 3.5 to 3.6 MHz clock step (%) | ≤ 20 | 0.37 | 0.34 | 0.42 | 4.05 | binding |
-| supply power locked at 4.0 MHz, no signal (mW) | ≤ 6 at tt | 6.10 | 9.63¹ ² | 5.49¹ | 4.52¹ | missed at tt, pending |
-| supply power of the loop's blocks, 4.0 MHz (mW) | none | 0.72 | 1.11² | 0.62 | 0.55 | printed |
-| supply power with lock_en low at the same current (mW) | none | 5.38 | 8.53² | 4.86 | 3.97 | printed |
+| ripple of the tuning current, 3.0 MHz (% p-p) | ≤ 0.1 | 0.018 | 0.025 | 0.041 | 0.016 | binding |
+| ripple of the tuning current, 4.0 MHz (% p-p) | ≤ 0.1 | 0.028 | 0.067 | 0.053 | 0.018 | binding |
+| lock time from power-up, 4.0 MHz (µs) | ≤ 200 | 55.5 | 106.8 | 97.1 | 32.4 | binding |
+| overshoot after a 3.5 to 3.6 MHz clock step (%) | ≤ 20 | 0.32 | 0.29 | 0.37 | 4.46 | binding |
+| supply power locked at 4.0 MHz, no signal (mW) | ≤ 6 at tt | 6.10 | 9.64¹ | 5.49¹ | 4.52¹ | missed at tt, pending |
+| supply power of the loop's blocks, 4.0 MHz (mW) | none | 0.72 | 1.11 | 0.63 | 0.55 | printed |
+| supply power with lock_en low at the same current (mW) | none | 5.38 | 8.52 | 4.86 | 3.97 | printed |
 
-The spread of the lock error over the corners, about 1.7%, is not the loop's: a lone replica of the end resonator peaks between 0.8% below and 0.7% above the filter's centre at the filter's own tuning currents, moving with the current, and faster limiter stages, more charge current, another drive level or floor moved every corner alike (`doc/attempts/lock_error_goal_3m0-*.md`). The replica's capacitors and a 15 nA bleed from the integrator centre what is left inside ±1.0%. The loop adds 0.72 mW at tt when locked, most of it the replica's 12 tail units, so the whole IP draws slightly more than the 6 mW goal (`doc/attempts/power_locked-*.md`). With lock_en low the loop draws no current, and the specification's power row is met as before. The lock bench took about 3 minutes (171 to 187 s for the 4.0 MHz bench, 162 to 285 s for the 3.0 MHz one) and the acquire bench 9 to 14 minutes of wall time per corner in that run, on 8 cores shared with the other benches.
+The spread of the lock error over the corners, about 1.7%, is not the loop's: a lone replica of the end resonator peaks between 0.8% below and 0.7% above the filter's centre at the filter's own tuning currents, moving with the current, and faster limiter stages, more charge current, another drive level or floor moved every corner alike (`doc/attempts/lock_error_goal_3m0-*.md`). The replica's capacitors and a 15 nA bleed from the integrator centre what is left inside ±1.0%. The loop adds 0.72 mW at tt when locked, most of it the replica's 12 tail units, so the whole IP draws slightly more than the 6 mW goal (`doc/attempts/power_locked-*.md`). With lock_en low the loop draws no current, and the specification's power row is met as before. In that run the lock bench took 208 to 235 s of wall time a corner for the 4.0 MHz clock and 183 to 279 s for the 3.0 MHz one, the step bench 364 to 387 s, and the acquire bench 580 to 620 s, but about 1450 s at ss_hot, where the 120 µs power-up had not settled and ran again to 220 µs; the power-up now runs 140 µs first.
 
-¹ Printed only; the goal holds at tt and 3.3 V. ² In that run the filter's operating point at the settled current failed at ss_hot tuned to 4.0 MHz (a transient operating point, which the benches refuse) after the loop had settled at 23.19 µA. These figures are from the `.ci/run` of revision 3ac0dae, whose ac runs fall back to the default solver's power-up nodesets when KLU's miss the operating point; the other loop figures of that run equal these.
+¹ The sum of the two supplies the lock bench prints at that corner; the goal holds at tt and 3.3 V.
 
 With the tuning loop the `.ci/run` is not yet green. In the `.ci/run` of revision d31312b, in a clean clone beside ../shared with an empty HOME, the filter's spec check took 1776 s of wall time, against 738 s before the loop, because every transistor bench now carries the loop's blocks (off) and the acquire bench takes 9 to 14 minutes a corner. It failed on the operating point of two ac runs (mismatch sample 16 at tt and 4 µA, and the filter at ss_hot at the loop's 4.0 MHz current) and on the blocker bench at tt, ss_hot and ff_cold, whose out-of-band product at 3.5 MHz (about 100 µV) moved 1° between its windows on KLU. Revision 3ac0dae falls back to the default solver's power-up nodesets and runs the signal transients on the default solver. In its `.ci/run` (same setup) the filter's spec check took 2180 s, every loop row was met at every corner (the binding lock error, ripple, lock time and step rows), the ss_hot lock run, hd3, function, model and cmfb passed and the blocker passed at tt, ss_cold and ff_cold, but the operating point of mismatch sample 16 still failed, also with a 10 or 100 GΩ shunt when rerun by hand, and the blocker's product at ss_hot moved 0.119° against its 0.1°. Both stay open: the off loop's inner nodes (the replica's cell nodes, the limiter's sources) must be held so that no operating point depends on a shunt, and CI's time brought back under 30 minutes. `make` runs the ac bench at tt with its mismatch samples, so it stops at the same sample. CI stops at the first configuration that fails, so these runs did not reach the drawn core's. `signoff run signoff/gyrator_core.toml` on the same netlists (`cmfb_dda` now takes a size parameter, 1 in the core) ended in SIGNOFF PASS in a local run.
 

@@ -229,5 +229,7 @@ In that run the blocker bench failed at tt, ss_hot and ff_cold. The out-of-band 
 
 The detector's three AC couplings were biased from vcm through 2 MΩ. At power-up the limiter's drains rise with the supply, kick the six coupled gates up through 2 pF, and the gates then discharge into vcm with a 4 µs time constant: about 6 µA at first into vcm's divider (about 22 kΩ), still moving vcm by a few mV over the blocker bench's windows at 16 to 26 µs. In a 20 µs power-up of the whole IP at tt (mismatch sample 16, 4 µA, scratch copy of the ac bench's deck) the coupled gates still moved 54 mV between 15 and 20 µs, and with them vcm and 869 nodes of the filter by more than 1 mV, so the nodesets taken at 20 µs were not an operating point. With lock_en low the couplings now take their bias through an NMOS switch from vcm and the coupled gates are held at vss; the limiter's sources and the x mirror's gate are held at vdd by PMOS switches on lock_en, the commutator's tail, the x and y diodes, the replica's two common-mode lines, the floor's diode and the output mirror's gate at a rail. In the same power-up only 36 nodes then moved by more than 1 mV, all inside the replica's cells, and the operating point of that sample converged from its nodesets at the first try. Those cell nodes still hang between the off tails and the cascodes, which a switch outside `gm_core` cannot reach, so the ac decks keep their 1 TΩ shunt; without it the same operating point still failed. The ac bench at tt with its 16 mismatch samples then passed on KLU's nodesets alone, and the blocker bench at ss_hot passed with its product at 51.3 µV (`signoff sim build/dev/ashtune.toml ac --corner tt` and `blocker --corner ss_hot`, schematic loop, extracted core). Every lock figure at tt moved by less than 0.01% of centre. A PMOS switch with its body at vdd first took that place: the loop's power-up then needed 300181 Newton iterations for 70 µs against 246027 before, and 37% more time, while an NMOS switch on lock_en needs 245847 (scratch power-ups of the acquire bench's deck at tt, 70 µs, `rusage`).
 
-With the commutator's phases swapped (the planted fault) the loop leaves the lock from its held start and runs to the ceiling, but the ceiling's NMOS, 2 µm long, let the tuning current creep up by about 6% a volt while the integrator climbed to vdd at about 25 mV/µs: 50 µs after the start at tt the current still rose 3.1% between the last two windows, and the bench stopped without a figure. The ceiling now has a cascode of the same size, its gate from a diode at six times the ceiling's current density on a quarter of the reference current (0.8 µA at tt, 2.6 µW). With the integrator forced from 1.6 to 3.0 V the tuning current moves 0.2 to 0.4% where it moved 6% (scratch runs of `bias_tree` and `tuning_source` with int forced, schematic): the ceiling is 24.6 µA at tt, 29.2 µA at ss_hot, 16.1 µA at ss_cold and 22.9 µA at ff_cold, at least 1.25 times the 4.0 MHz current of every corner (23.2 µA at ss_hot, 12.9 µA at ss_cold). A lock run that has not settled at its end now runs once more from the integrator voltage where it ended. The faulted loop then settles at the ceiling and the lock error at tt is +39.4% (`signoff sim` of the lock bench at tt on a patched copy).
+With the commutator's phases swapped (the planted fault) the loop leaves the lock from its held start and runs to the ceiling, but the ceiling's NMOS, 2 µm long, let the tuning current creep up by about 6% a volt while the integrator climbed to vdd at about 25 mV/µs: 50 µs after the start at tt the current still rose 3.1% between the last two windows, and the bench stopped without a figure. The ceiling now has a cascode of the same size, its gate from a diode at six times the ceiling's current density on a quarter of the reference current (0.8 µA at tt, 2.6 µW). With the integrator forced from 1.6 to 3.0 V the tuning current moves 0.2 to 0.4% where it moved 6% (scratch runs of `bias_tree` and `tuning_source` with int forced, schematic): the ceiling is 24.6 µA at tt, 29.2 µA at ss_hot, 16.1 µA at ss_cold and 22.9 µA at ff_cold, at least 1.25 times the 4.0 MHz current of every corner (23.2 µA at ss_hot, 12.9 µA at ss_cold). A lock run that has not settled at its end now runs once more from the integrator voltage where it ended. In the `.ci/run` of revision 3fcf54f, where that second run was as long as the first (40 µs), the faulted loop settled at the ceiling at tt (+39.1%) and ff_cold (+73.0%), but at ss_hot it reached the floor only 28 µs into the second run and at ss_cold it still crept 0.19% between the last windows along the ceiling's knee, with the integrator rising about 8 mV/µs, so those two runs ended without a figure. The second run is now twice as long as the first. With it the faulted loop settled at the floor at ss_hot (−59.7%) and at the ceiling at ss_cold (+12.3%) (`signoff sim` of the lock bench on a patched copy), and the acquire bench's 140 µs power-up at ss_hot settled without a second run (106.7 µs). An NMOS from int to vss gated by tc, to stop the integrator once the ceiling holds, was tried in a scratch copy and dropped: with the integrator forced it drew current only above about 1.8 V, past the knee where the current creeps, so it would not have shortened the run.
+
+That `.ci/run` passed the spec check (47 of 47 items, 2300 s) with the loop's off-state holds: the ac bench's 16 mismatch samples, and the blocker bench at every corner. The lock bench took 208 to 235 s of wall time a corner for the 4.0 MHz clock and 183 to 279 s for the 3.0 MHz one, the step bench 364 to 387 s, the acquire bench 576 to 619 s, but about 1450 s at ss_hot, whose 120 µs power-up had not settled (lock at 106.8 µs) and ran again to 220 µs; the power-up now runs 140 µs first. The hd3 bench took 520 to 574 s a corner against 765 to 841 s in the run of 3ac0dae. signoff started the benches in the order of their first rows, the locked file's first, so the blocker bench, whose first row was then behind the loop's, started last, at 1673 to 1825 s; its row now comes second among the project's own. The planted faults took 788 s.
 
