@@ -133,10 +133,14 @@ proc characteristics::Netlists {limits values} {
     return $netlists
 }
 
+# (loop transistors) marks a bench of the tuning loop's blocks alone, with no filter and so no core
 proc characteristics::Source {row netlists} {
     set about [dict get $row about]
-    if {![regexp {^(.*) \((transistors|model|layout)\)$} $about -> about kind]} {
-        error "characteristics: \"$about\" does not end with (transistors), (model) or (layout)"
+    if {![regexp {^(.*) \((transistors|loop transistors|model|layout)\)$} $about -> about kind]} {
+        error "characteristics: \"$about\" does not end with (transistors), (loop transistors), (model) or (layout)"
+    }
+    if {$kind eq "loop transistors"} {
+        return [list $about "transistors, loop blocks only"]
     }
     if {$kind ne "transistors"} {
         return [list $about $kind]

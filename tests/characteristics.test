@@ -89,4 +89,12 @@ test characteristics-2.7 {a transistor row whose bench no netlist row names} -bo
         [characteristics::values [file join $cases values.csv]]
 } -returnCodes error -match glob -result {*no row says which netlist bench ac ran*}
 
+test characteristics-3.1 {a row of a loop-only bench needs no netlist row} -body {
+    characteristics::Source {about {lock time from power-up (loop transistors)} figure acquire.lock_time_us} {}
+} -result {{lock time from power-up} {transistors, loop blocks only}}
+
+test characteristics-3.2 {a kind of source that is not known} -body {
+    characteristics::Source {about {lock time from power-up (loop)} figure acquire.lock_time_us} {}
+} -returnCodes error -match glob -result {*does not end with*}
+
 cleanupTests

@@ -90,7 +90,7 @@ AM-PM tuned to 3.0 MHz misses at ff_cold, where the pair's overdrive is least: t
 
 The model's centre agrees with the transistors' (extracted core) within 0.51, 0.47, 0.50 and 0.59% at 4 µA and 0.53, 0.46, 0.47 and 0.56% at 32 µA at tt, ss_hot, ss_cold and ff_cold (rows `model_fc_4u` and `model_fc_32u`, limit 3%, same runs). These figures come from linear model cards, before any odd term is fitted; the cells are characterised with their nodes at the level that the DDAs hold, about 9 mV above vcm. Against the transistors tuned to the same centre, the model's gain is 0.16 to 0.22 dB higher, its bandwidth 0.13 to 0.16 points wider and its noise at 4.0 MHz 1.6 to 2.7 µV lower over the corners and both tunings (printed rows `model_gain_3m0` to `model_noise_4m0`). The odd terms to the seventh order come from a DC sweep of each held cell (n = 6, 4 and 2). The planted fault of the model, the middle node given the end nodes' MIMs, is caught by `model_fc_4u` in the same CI run, and the planted fault of the filter, the end terminations sized like the gyrator cells, by `function_tt`.
 
-The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the `.ci/run` of revision f8a0886: zero DRC errors, an LVS match of 46 devices and 15 ports, the planted fault of the core (the pair of Gm2 uncrossed) caught by LVS, and the resonance of one core with the filter's node capacitance at 32 µA of 6.23, 4.57, 6.19 and 8.06 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). Both configurations end in SIGNOFF PASS. The core covers 21230 µm² (the stretch row `core_area`), twice the first cell's core.
+The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the `.ci/run` of revision f8a0886 (again SIGNOFF PASS in that of 8ee8972): zero DRC errors, an LVS match of 46 devices and 15 ports, the planted fault of the core (the pair of Gm2 uncrossed) caught by LVS, and the resonance of one core with the filter's node capacitance at 32 µA of 6.23, 4.57, 6.19 and 8.06 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). Both configurations end in SIGNOFF PASS. The core covers 21230 µm² (the stretch row `core_area`), twice the first cell's core.
 
 The whole `.ci/run` of revision f8a0886 took 18 min 48 s of wall time on 8 cores from a clean clone with an empty HOME; signoff's spec check of the filter took 738 s of it and the planted faults 361 s. That clone had no ../shared beside it, so signoff compared no locked files. The `.ci/run` of revision 0058ec1 (documents only since f8a0886), in a clean clone beside ../shared with an empty HOME, found both limits files equal to the locked ones, ended both configurations in SIGNOFF PASS and took 21 min 18 s.
 
@@ -115,7 +115,7 @@ The spread of the lock error over the corners, about 1.7%, is not the loop's: a 
 
 ¹ The sum of the two supplies the lock bench prints at that corner; the goal holds at tt and 3.3 V.
 
-With the tuning loop the `.ci/run` is not yet green. In the `.ci/run` of revision d31312b, in a clean clone beside ../shared with an empty HOME, the filter's spec check took 1776 s of wall time, against 738 s before the loop, because every transistor bench now carries the loop's blocks (off) and the acquire bench takes 9 to 14 minutes a corner. It failed on the operating point of two ac runs (mismatch sample 16 at tt and 4 µA, and the filter at ss_hot at the loop's 4.0 MHz current) and on the blocker bench at tt, ss_hot and ff_cold, whose out-of-band product at 3.5 MHz (about 100 µV) moved 1° between its windows on KLU. Revision 3ac0dae falls back to the default solver's power-up nodesets and runs the signal transients on the default solver. In its `.ci/run` (same setup) the filter's spec check took 2180 s, every loop row was met at every corner (the binding lock error, ripple, lock time and step rows), the ss_hot lock run, hd3, function, model and cmfb passed and the blocker passed at tt, ss_cold and ff_cold, but the operating point of mismatch sample 16 still failed, also with a 10 or 100 GΩ shunt when rerun by hand, and the blocker's product at ss_hot moved 0.119° against its 0.1°. Both stay open: the off loop's inner nodes (the replica's cell nodes, the limiter's sources) must be held so that no operating point depends on a shunt, and CI's time brought back under 30 minutes. `make` runs the ac bench at tt with its mismatch samples, so it stops at the same sample. CI stops at the first configuration that fails, so these runs did not reach the drawn core's. `signoff run signoff/gyrator_core.toml` on the same netlists (`cmfb_dda` now takes a size parameter, 1 in the core) ended in SIGNOFF PASS in a local run.
+With the tuning loop the `.ci/run` of revision 8ee8972, in a clean clone beside ../shared with an empty HOME, ended both configurations in SIGNOFF PASS with every locked row met and took 43 min 18 s of wall time on 8 cores: signoff's spec check of the filter took 1695 s (738 s before the loop) and the planted faults 875 s (361 s before). That is over the 30 minutes this project aims at. Every transistor bench of the filter now carries the loop's blocks (off), which about doubles the time of each transient (a 15 µs hd3 transient at tt took 220 s with them and 108 s without, scratch decks), the loop's own benches add about 4500 s of CPU a run (the acquire bench's 140 µs power-up 467 to 484 s a corner, the step bench 233 to 255 s, the lock benches 157 to 227 s), and the faulted commutator runs the lock bench a second time for 80 µs at every corner. Earlier runs failed on the operating point of mismatch sample 16 at tt and on the blocker bench's out-of-band product at ss_hot: with lock_en low the loop's inner nodes hung between off devices, and the detector's couplings drew charge from vcm after power-up. Those nodes are now held at a rail and the couplings cut from vcm (design notes), and both pass. The ac decks keep their 1 TΩ shunt for the nodes inside the replica's cells, which no switch reaches.
 
 The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters. It is generated by `make datasheet` from a finished sign-off run, and the one committed is still that of revision f8a0886, without the loop: no run with the loop has finished yet, so `doc/datasheet.in` holds the loop's section, the clk and lock_en pins and the figures above, and `doc/lock_powerup.png` is not drawn yet.
 
