@@ -146,6 +146,8 @@ make mismatch   # gain at centre over 16 mismatch samples at ff_cold, transistor
 make datasheet  # doc/datasheet.md and its plots from the records and a sign-off run's values
 ```
 
+`make` in a fresh clone of revision fc9805b with an empty HOME ran the six filter benches one after another at tt (the ac bench with its 16 mismatch samples), met every row that binds (the dynamic-range stretch rows and the compression points at tt stay as listed in `signoff/pending`), and printed their tables in 26 min 10 s of wall time on 8 cores; the loop's benches are not among them.
+
 The record targets and `make crossings` run outside CI, two runs at a time (`JOBS=4` runs four), and the record targets write text tables with their command and date into `doc/records/`. `make datasheet` draws the plots with gnuplot, which it installs from Debian's `gnuplot-nox` when it is missing. `make gm_block` runs the design bench of one transconductor at the typical corner. Its figures, and those of `make headroom`, are in `doc/design_notes.md`.
 
 ## Layout of the project

@@ -231,5 +231,5 @@ The detector's three AC couplings were biased from vcm through 2 MΩ. At power-u
 
 With the commutator's phases swapped (the planted fault) the loop leaves the lock from its held start and runs to the ceiling, but the ceiling's NMOS, 2 µm long, let the tuning current creep up by about 6% a volt while the integrator climbed to vdd at about 25 mV/µs: 50 µs after the start at tt the current still rose 3.1% between the last two windows, and the bench stopped without a figure. The ceiling now has a cascode of the same size, its gate from a diode at six times the ceiling's current density on a quarter of the reference current (0.8 µA at tt, 2.6 µW). With the integrator forced from 1.6 to 3.0 V the tuning current moves 0.2 to 0.4% where it moved 6% (scratch runs of `bias_tree` and `tuning_source` with int forced, schematic): the ceiling is 24.6 µA at tt, 29.2 µA at ss_hot, 16.1 µA at ss_cold and 22.9 µA at ff_cold, at least 1.25 times the 4.0 MHz current of every corner (23.2 µA at ss_hot, 12.9 µA at ss_cold). A lock run that has not settled at its end now runs once more from the integrator voltage where it ended. In the `.ci/run` of revision 3fcf54f, where that second run was as long as the first (40 µs), the faulted loop settled at the ceiling at tt (+39.1%) and ff_cold (+73.0%), but at ss_hot it reached the floor only 28 µs into the second run and at ss_cold it still crept 0.19% between the last windows along the ceiling's knee, with the integrator rising about 8 mV/µs, so those two runs ended without a figure. The second run is now twice as long as the first. With it the faulted loop settled at the floor at ss_hot (−59.7%) and at the ceiling at ss_cold (+12.3%) (`signoff sim` of the lock bench on a patched copy), and the acquire bench's 140 µs power-up at ss_hot settled without a second run (106.7 µs). An NMOS from int to vss gated by tc, to stop the integrator once the ceiling holds, was tried in a scratch copy and dropped: with the integrator forced it drew current only above about 1.8 V, past the knee where the current creeps, so it would not have shortened the run.
 
-That `.ci/run` passed the spec check (47 of 47 items, 2300 s) with the loop's off-state holds: the ac bench's 16 mismatch samples, and the blocker bench at every corner. The lock bench took 208 to 235 s of wall time a corner for the 4.0 MHz clock and 183 to 279 s for the 3.0 MHz one, the step bench 364 to 387 s, the acquire bench 576 to 619 s, but about 1450 s at ss_hot, whose 120 µs power-up had not settled (lock at 106.8 µs) and ran again to 220 µs; the power-up now runs 140 µs first. The hd3 bench took 520 to 574 s a corner against 765 to 841 s in the run of 3ac0dae. signoff started the benches in the order of their first rows, the locked file's first, so the blocker bench, whose first row was then behind the loop's, started last, at 1673 to 1825 s; its row now comes second among the project's own. The planted faults took 788 s.
+That `.ci/run` passed the spec check (47 of 47 items, 2300 s) with the loop's off-state holds: the ac bench's 16 mismatch samples, and the blocker bench at every corner. The lock bench took 208 to 235 s of wall time a corner for the 4.0 MHz clock and 183 to 279 s for the 3.0 MHz one, the step bench 364 to 387 s, the acquire bench 576 to 619 s, but about 1450 s at ss_hot, whose 120 µs power-up had not settled (lock at 106.8 µs) and ran again to 220 µs; the power-up now runs 140 µs first. The hd3 bench took 520 to 574 s a corner against 765 to 841 s in the run of 3ac0dae. signoff started the benches in the order of their first rows, the locked file's first, so the blocker bench, whose first row was then behind the loop's, started last, at 1673 to 1825 s; its row now comes second among the project's own. The planted faults took 788 s. In the next `.ci/run` (revision 8ee8972, second lock run of 80 µs, power-up of 140 µs) both configurations ended in SIGNOFF PASS: the spec check took 1695 s, with the acquire bench at 467 to 484 s a corner, the step bench 233 to 255 s, the lock bench 170 to 184 s and the lock_3m0 bench 157 to 227 s (wall time of each run folder on 8 shared cores), and the planted faults 875 s; the whole run took 43 min 18 s, over the 30 minutes aimed at. The hd3 bench took 820 to 845 s a corner in that run against 520 to 574 s in the run before with the same filter decks, so the bench times vary by half between runs on this machine.
 
