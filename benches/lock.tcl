@@ -192,10 +192,11 @@ proc lock::supply {tag table frequency} {
 proc lock::locked {tag frequency map stop} {
     set itune [start $frequency]
     set table [run $tag [clock $frequency] $stop [voltage $map $itune]]
-    if {[catch {settled $tag $table $frequency}]} {
+    if {[catch {settled $tag $table $frequency} result]} {
         set table [run ${tag}_more [clock $frequency] [expr {2.0 * $stop}] [lindex [dict get $table v(int)] end]]
+        set result [settled $tag $table $frequency]
     }
-    return [list $itune [settled $tag $table $frequency] $table]
+    return [list $itune $result $table]
 }
 
 # lock error and ripple at each clock frequency given, in Hz
