@@ -20,9 +20,15 @@ tcltest:
 	tclsh tests/all.tcl
 
 # only a last line of SIGNOFF PASS is a sign-off; SIGNOFF OPEN means every failure is pending
+# signoff gives each planted fault an equal share of its workers, 8 // 3 = 2 with -j 8, so the
+# lock bench's four corners under the commutator fault ran two at a time while the other two
+# faults were done after half that time; with 12 each fault has four, and the spec check
+# keeps 12 simulations on the 8 cores
+SIGNOFF_JOBS ?= 12
+
 signoff: extract model
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 
 # verilog-a models for signoff's [spice] osdi

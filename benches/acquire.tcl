@@ -8,9 +8,9 @@ namespace eval acquire {
     variable step 28e-6
     variable stop 72e-6
 
-    # power-up runs long enough for the slowest lock seen (107 us at ss_hot) and two windows
-    # after it, and once more up to the lock-time bound when the loop has not settled by then
-    variable powerup {140e-6 220e-6}
+    # power-up runs until the loop has settled (lock::until), at most up to the lock-time
+    # bound and two windows after it; the slowest lock seen took 107 us (ss_hot)
+    variable powerup 220e-6
 }
 
 # records up to a time
@@ -36,12 +36,9 @@ proc acquire::before {table time} {
 # at 4.0 MHz, where the floor lies furthest below the lock
 proc acquire::powerup {} {
     variable powerup
-    lassign $powerup first second
-    set table [lock::run powerup [lock::clock 4e6] $first]
-    if {[catch {lock::settled powerup $table 4e6} result]} {
-        set table [lock::run powerup_long [lock::clock 4e6] $second]
-        set result [lock::settled powerup $table 4e6]
-    }
+    set first [expr {2.0 * $lock::window + 1e-6}]
+    set table [lock::run powerup [lock::clock 4e6] $powerup {} [list $first 4e6]]
+    set result [lock::settled powerup $table 4e6]
     set mean [dict get $result mean]
     testbench::figure itune_powerup_ua [expr {$mean * 1e6}]
     set time [meas::settle [dict get $table time] [dict get $table i(vmeter)] $mean [expr {0.002 * $mean}]]
@@ -66,7 +63,8 @@ proc acquire::stepped {map} {
     variable stop
     set itune [lock::start 3.5e6]
     set clock [lock::stepped 3.5e6 3.6e6 $step $stop]
-    set table [lock::run step $clock $stop [lock::voltage $map $itune]]
+    set check [expr {$step + 2.0 * $lock::window + 1e-6}]
+    set table [lock::run step $clock $stop [lock::voltage $map $itune] [list $check 3.6e6]]
     set first [dict get [lock::steady step_3m5 [before $table $step] i(vmeter) 3.5e6 14 0.003] mean]
     set last [dict get [lock::settled step_3m6 $table 3.6e6] mean]
     testbench::figure itune_step_3m5_ua [expr {$first * 1e6}]

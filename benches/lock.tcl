@@ -21,6 +21,17 @@ namespace eval lock {
     # windows that show the tuning current settled, and its drift between them
     variable window 8e-6
     variable drift 0.001
+
+    # a run ends early once ngspice finds the drift between the last two windows within this
+    # share of drift, checked every microsecond, so that lock::settled passes the same windows
+    variable margin 0.5
+    variable every 1e-6
+
+    # a held integrator is let go at this time
+    variable release 3e-6
+
+    # the longest lock run, for a loop that settles only at a rail
+    variable longest 120e-6
 }
 
 # a square clock at one frequency
@@ -125,17 +136,52 @@ proc lock::voltage {map itune} {
 # lets go at 3 us, since with .ic alone the integrator moved during the ramp
 # (at ss_cold from 7.0 to 0.3 uA of tuning current)
 proc lock::hold {node voltage} {
+    variable release
     return [join [list \
         [format "vhold hold 0 %.6g" $voltage] \
         "shold $node hold holdctl 0 holdswitch" \
-        "vholdctl holdctl 0 pwl(0 1 3u 1 3.01u 0)" \
+        [format "vholdctl holdctl 0 pwl(0 1 %g 1 %g 0)" $release [expr {$release + 10e-9}]] \
         ".model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12"] \n]
+}
+
+# control lines of a loop transient that ends once the tuning current has settled:
+# from first on, every microsecond, ngspice compares the tuning current's mean over the
+# last window of the lock windows with the one before, and ends the run when it has moved
+# by less than margin times the drift lock::settled allows; otherwise the run goes on to stop
+proc lock::until {tran first stop frequency} {
+    variable window
+    variable drift
+    variable margin
+    variable every
+    set span [expr {round($window * $frequency) / double($frequency)}]
+    if {$first < 2.0 * $span || $first >= $stop} {
+        error "lock::until: the first check at $first s must lie between two windows\
+            ([expr {2.0 * $span}] s) and the run's end at $stop s"
+    }
+    return [join [list \
+        [format "stop when time > %.9g" $first] \
+        $tran \
+        [format "let check = %.9g" $first] \
+        [format "while check < %.9g" $stop] \
+        [format "let ta = check - %.9g" [expr {2.0 * $span}]] \
+        [format "let tb = check - %.9g" $span] \
+        "meas tran wa avg i(vmeter) from=\$&ta to=\$&tb" \
+        "meas tran wb avg i(vmeter) from=\$&tb to=\$&check" \
+        [format "if abs(wb - wa) < %.9g * abs(wb)" [expr {$margin * $drift}]] \
+        "break" \
+        "end" \
+        [format "let check = check + %.9g" $every] \
+        "delete all" \
+        "stop when time > \$&check" \
+        "resume" \
+        "end"] \n]
 }
 
 # loop transient from power-up with the integrator started at a voltage
 # (none: from its own power-up) and lock_en high; returns the metered tuning
-# current on a uniform grid
-proc lock::run {tag clock stop {start {}}} {
+# current on a uniform grid of 10 ns
+# early {first frequency}: the run ends once settled (lock::until), checked from first on
+proc lock::run {tag clock stop {start {}} {early {}}} {
     variable loop
     variable step
     set body [join [list \
@@ -149,15 +195,20 @@ proc lock::run {tag clock stop {start {}}} {
     # from power-up every node starts at zero (uic), as the supply does; with the integrator
     # held, uic stopped the run at the end of the supply ramp, and the operating point holds
     set start_option [expr {$start eq {} ? " uic" : ""}]
+    set tran "tran 10n $stop 0 $step$start_option"
+    if {$early ne {}} {
+        lassign $early first frequency
+        set tran [until $tran $first $stop $frequency]
+    }
     set control "\n.control\nset wr_singlescale\nset wr_vecnames\nsave i(vmeter) i(vsupply) v(int)\n"
-    append control "tran 10n $stop 0 $step$start_option\nlinearize\nwrdata loop_$tag.txt i(vmeter) i(vsupply) v(int)\n.endc\n"
+    append control "$tran\nwrdata loop_$tag.txt i(vmeter) i(vsupply) v(int)\n.endc\n"
 
     # klu, and the default solver when klu stops: at ss_cold klu stopped at the end of
     # the supply ramp with the integrator held, where the default solver ran through
     if {[catch {spice::run loop_$tag $body\n$testbench::transient_solver$control}]} {
         spice::run loop_${tag}_sparse $body$control
     }
-    return [meas::read_table [file join $::env(SIGNOFF_DIR) loop_$tag.txt]]
+    return [meas::uniform [meas::read_table [file join $::env(SIGNOFF_DIR) loop_$tag.txt]] 10e-9]
 }
 
 # mean, ripple and drift of one column over its last two windows of count periods
@@ -184,19 +235,19 @@ proc lock::supply {tag table frequency} {
 }
 
 # tuning current locked to a clock, from the current at which the replica peaks
-# a loop still moving at the end of its run, as one driven to a rail of the tuning
-# source is, runs once more for twice as long from the integrator voltage where the
-# first run ended: with the commutator's phases swapped the current reached the floor
-# 28 us into a second run at ss_hot, and at ss_cold it still crept 0.19% along the
-# ceiling's knee 40 us into it
+# the run ends once settled, checked from two windows after the integrator is let go on
+# (at 40 us with a 4.0 MHz clock and 37 us with a 3.0 MHz one at ss_hot, the slowest corner
+# of the lock runs); a loop driven to a rail of the tuning source runs on
+# until it rests there: with the commutator's phases swapped the current left the start
+# only slowly at ss_cold and rested on the ceiling 85 us after the start, so a run may
+# take up to stop
 proc lock::locked {tag frequency map stop} {
+    variable window
+    variable release
     set itune [start $frequency]
-    set table [run $tag [clock $frequency] $stop [voltage $map $itune]]
-    if {[catch {settled $tag $table $frequency} result]} {
-        set table [run ${tag}_more [clock $frequency] [expr {2.0 * $stop}] [lindex [dict get $table v(int)] end]]
-        set result [settled $tag $table $frequency]
-    }
-    return [list $itune $result $table]
+    set first [expr {$release + 2.0 * $window + 1e-6}]
+    set table [run $tag [clock $frequency] $stop [voltage $map $itune] [list $first $frequency]]
+    return [list $itune [settled $tag $table $frequency] $table]
 }
 
 # lock error and ripple at each clock frequency given, in Hz
@@ -208,7 +259,7 @@ proc lock::main {frequencies} {
     set map [map]
     foreach frequency $frequencies {
         set label [string map {. m} [format %.1f [expr {$frequency / 1e6}]]]
-        lassign [locked $label $frequency $map 40e-6] start result table
+        lassign [locked $label $frequency $map $lock::longest] start result table
         set itune [dict get $result mean]
         testbench::figure itune_start_${label}_ua [expr {$start * 1e6}]
         testbench::figure itune_locked_${label}_ua [expr {$itune * 1e6}]

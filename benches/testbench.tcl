@@ -12,6 +12,13 @@ namespace eval testbench {
     # windows where the default solver's held 0.0001 degree, in 78 s against 107 s
     variable transient_solver ".option klu"
     variable signal_solver ""
+
+    # nodesets of this run's power-ups by tuning current, for the steps of a search
+    variable powered {}
+
+    # a search step within this fraction of a current already powered up starts its operating
+    # point from that power-up's nodesets; its first steps lie 2 to 5% from the next ones
+    variable near 0.1
 }
 
 # supply, tuning current and input drive
@@ -41,7 +48,7 @@ proc testbench::dut {} {
         "xloadn outn 0 cap_cmim w=36.4u l=36.4u"] \n]
 }
 
-# node voltages 20 us after power-up, as nodesets
+# node voltages 10 us after power-up, as nodesets
 # the gyrator loops make the operating point so stiff that with some mismatch
 # draws ngspice misses it from its own start, so every ac run starts from here
 # with the supply current of the settled filter, without signal, in its own table
@@ -52,15 +59,34 @@ proc testbench::dut {} {
 proc testbench::powered {tag itune {sparse 0}} {
     variable levels
     variable transient_solver
+    variable powered
     set body [sources $itune "pwl(0 0 1u {vdd})" "dc 0"]\n[dut]
     set control "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append control "save allv i(vmeter)\ntran 100n 20u 19.8u 10n uic\nwrdata powered_$tag.txt allv\n"
+    append control "save allv i(vmeter)\ntran 100n 10u 9.8u 10n uic\nwrdata powered_$tag.txt allv\n"
     append control "wrdata supply_$tag.txt i(vmeter)\n.endc\n"
     if {$sparse || [catch {spice::run powered_$tag $body\n$transient_solver$control $levels}]} {
         spice::run powered_${tag}_sparse $body$control $levels
     }
     set supply [dict get [meas::read_table [file join $::env(SIGNOFF_DIR) supply_$tag.txt]] i(vmeter)]
-    return [list [nodesets powered_$tag.txt] [lindex $supply end]]
+    set nodesets [nodesets powered_$tag.txt]
+    dict set powered $itune $nodesets
+    return [list $nodesets [lindex $supply end]]
+}
+
+# nodesets of the power-up of this run nearest to a current, if it lies within near of it
+proc testbench::near_start {itune} {
+    variable powered
+    variable near
+    set best {}
+    set distance $near
+    dict for {current nodesets} $powered {
+        set d [expr {abs($current / $itune - 1.0)}]
+        if {$d <= $distance} {
+            set distance $d
+            set best $nodesets
+        }
+    }
+    return $best
 }
 
 # the last node voltages of a table that saved allv, as nodesets
@@ -84,7 +110,9 @@ proc testbench::shunt {} {
 
 # points are frequencies at which the complex response {re im} is taken exactly,
 # since the sweep's grid is 1.2% wide and the phase near centre moves 13 degrees a percent
-proc testbench::ac {tag itune {noise 0} {points {}}} {
+# with near set, a current close to one already powered up starts from its nodesets, and the
+# result then holds no supply current (supply is empty), since that comes from a power-up
+proc testbench::ac {tag itune {noise 0} {points {}} {near 0}} {
     variable levels
     set body "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "ac dec 200 300k 30meg\nlet gain = db(v(outp) - v(outn))\nwrdata ac_$tag.txt gain\n"
@@ -102,11 +130,17 @@ proc testbench::ac {tag itune {noise 0} {points {}}} {
 
     # the operating point from klu's power-up nodesets, and from the default solver's
     # when it fails: at ss_hot tuned to 4.0 MHz klu's end state missed it
+    # a search step near a current already powered up tries that power-up's nodesets first
     set circuit [sources $itune "dc {vdd}" "dc 0 ac 1"]\n[dut]
-    lassign [powered $tag $itune] nodesets supply
-    if {[catch {spice::run ac_$tag $circuit\n$nodesets\n[shunt]$body $levels}]} {
-        lassign [powered $tag $itune 1] nodesets supply
-        spice::run ac_${tag}_sparse $circuit\n$nodesets\n[shunt]$body $levels
+    set nodesets [expr {$near ? [near_start $itune] : {}}]
+    if {$nodesets ne {} && ![catch {spice::run ac_${tag}_near $circuit\n$nodesets\n[shunt]$body $levels}]} {
+        set supply {}
+    } else {
+        lassign [powered $tag $itune] nodesets supply
+        if {[catch {spice::run ac_$tag $circuit\n$nodesets\n[shunt]$body $levels}]} {
+            lassign [powered $tag $itune 1] nodesets supply
+            spice::run ac_${tag}_sparse $circuit\n$nodesets\n[shunt]$body $levels
+        }
     }
     set table [meas::read_table [file join $::env(SIGNOFF_DIR) ac_$tag.txt]]
     set result [meas::band [dict get $table frequency] [dict get $table gain]]
@@ -156,7 +190,7 @@ proc testbench::search {label target pointsVar measure tolerance} {
 }
 
 proc testbench::centre {noise exact tag itune} {
-    set result [ac $tag $itune $noise $exact]
+    set result [ac $tag $itune $noise $exact 1]
     return [list [dict get $result fc] $result]
 }
 

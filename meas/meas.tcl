@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::meas {
     namespace export read_table at band rejection solve phasor tone transfer describing wrap hd3 im3 noise \
-        phase_margin settle least largest db window excursion
+        phase_margin settle least largest db window excursion uniform
 
     # Accept an abscissa this far (relative) outside the data, because
     # ngspice writes 11 significant digits (numdgt=10) and a sweep end of
@@ -705,3 +705,50 @@ proc ::meas::excursion {values} {
 }
 
 package provide ashtune 1.0
+
+# every column of a table on a uniform time grid from its first time to its last, linear
+# between samples, as ngspice's linearize does up to the end of its run
+proc ::meas::uniform {table step} {
+    if {[catch {dict size $table}] || ![dict exists $table time]} {
+        Fail INPUT "uniform: the table has no time column"
+    }
+    set ts [Axis [dict get $table time] "uniform: time" 2 0]
+    set step [Num $step "uniform: step"]
+    if {$step <= 0.0} {
+        Fail INPUT "uniform: step must be positive, got $step"
+    }
+    set columns {}
+    dict for {name values} $table {
+        if {$name ne "time"} {
+            set vs [Nums $values "uniform: $name" 2]
+            SameLength $ts time $vs $name
+            dict set columns $name $vs
+        }
+    }
+
+    variable slack
+    set first [lindex $ts 0]
+    set last [lindex $ts end]
+    set count [expr {int(floor(($last - $first) / $step * (1.0 + $slack))) + 1}]
+    set result [dict create time {}]
+    dict for {name vs} $columns {
+        dict set result $name {}
+    }
+    set i 0
+    set n [llength $ts]
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {min($first + $k * $step, $last)}]
+        while {$i < $n - 2 && [lindex $ts $i+1] < $t} {
+            incr i
+        }
+        set t0 [lindex $ts $i]
+        set t1 [lindex $ts $i+1]
+        set w [expr {$t1 > $t0 ? ($t - $t0) / ($t1 - $t0) : 0.0}]
+        dict lappend result time $t
+        dict for {name vs} $columns {
+            set v0 [lindex $vs $i]
+            dict lappend result $name [expr {$v0 + ([lindex $vs $i+1] - $v0) * $w}]
+        }
+    }
+    return $result
+}

@@ -46,6 +46,28 @@ test tail-2.1 {a record shorter than asked} -body {
     testbench::tail {1 2} 3
 } -returnCodes error -match glob -result {*shorter than 3*}
 
+# power-up nearest to a search step
+
+test near_start-1.1 {the nearest power-up within 10%, in either order} -body {
+    set testbench::powered [dict create 4e-6 four 7.75e-6 low 8.0e-6 high 32e-6 top]
+    set first [testbench::near_start 7.44e-6]
+    set testbench::powered [dict create 8.0e-6 high 7.75e-6 low 32e-6 top]
+    list $first [testbench::near_start 7.44e-6] [testbench::near_start 7.95e-6]
+} -cleanup {
+    set testbench::powered {}
+} -result {low low high}
+
+test near_start-1.2 {none within 10%: a step 4% off a current is near, one 12% off is not} -body {
+    set testbench::powered [dict create 10e-6 ten]
+    list [testbench::near_start 10.4e-6] [testbench::near_start 11.2e-6] [testbench::near_start 8.8e-6]
+} -cleanup {
+    set testbench::powered {}
+} -result {ten {} {}}
+
+test near_start-2.1 {no power-up yet} -body {
+    testbench::near_start 7e-6
+} -result {}
+
 # netlist of the gyrator core
 
 set netlists [file join $here cases netlist]

@@ -78,7 +78,7 @@ test stepped-1.3 {a step between cycle ends waits for the cycle to end} -body {
 # integrator hold
 test hold-1.1 {the node is held at its voltage until 3 us} -body {
     split [lock::hold xdut.xloop.int 1.23456789] \n
-} -result {{vhold hold 0 1.23457} {shold xdut.xloop.int hold holdctl 0 holdswitch} {vholdctl holdctl 0 pwl(0 1 3u 1 3.01u 0)} {.model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12}}
+} -result {{vhold hold 0 1.23457} {shold xdut.xloop.int hold holdctl 0 holdswitch} {vholdctl holdctl 0 pwl(0 1 3e-06 1 3.01e-06 0)} {.model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12}}
 
 # integrator voltage from the map
 test voltage-1.1 {4 and 20 uA on an exponential map} -body {
@@ -107,6 +107,50 @@ test settled-1.1 {a drift of 0.08% over 8 us windows at 4 MHz} -body {
 test settled-2.1 {a drift of 0.12% has not settled} -body {
     lock::settled step_3m6 [ramp 1.5e-4] 4e6
 } -returnCodes error -match glob -result {lock: step_3m6: settled: the loop has not settled*}
+
+# a run that ends once settled
+test until-1.1 {checks from 17 us against 0.05% over 8 us windows at 4 MHz, up to 40 us} -body {
+    set lines [split [lock::until "tran 10n 40e-6 0 2e-9 uic" 17e-6 40e-6 4e6] \n]
+    list [lrange $lines 0 5] [lindex $lines 8] [lindex $lines 11]
+} -result {{{stop when time > 1.7e-05} {tran 10n 40e-6 0 2e-9 uic} {let check = 1.7e-05} {while check < 4e-05} {let ta = check - 1.6e-05} {let tb = check - 8e-06}} {if abs(wb - wa) < 0.0005 * abs(wb)} {let check = check + 1e-06}}
+
+test until-1.2 {at 3.6 MHz a window is 29 whole periods} -body {
+    lindex [split [lock::until tran 30e-6 72e-6 3.6e6] \n] 5
+} -result {let tb = check - 8.05555556e-06}
+
+test until-2.1 {a first check before two windows} -body {
+    lock::until tran 15e-6 40e-6 4e6
+} -returnCodes error -match glob -result {*must lie between two windows*}
+
+test until-2.2 {a first check after the run's end} -body {
+    lock::until tran 50e-6 40e-6 4e6
+} -returnCodes error -match glob -result {*must lie between two windows*}
+
+# ngspice ends a current that settles as 1 - exp(-t / 3 us) at the check of 36 us, where
+# its 8 us windows first differ by less than 0.05% (34 us with 0.1%, 51 us with 16 us
+# windows), and runs a current that never settles to its end
+proc settling {name source} {
+    set dir [makeDirectory until_$name]
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]
+    puts $f [join [list "* $name" $source "r1 a b 1k" "c1 b 0 3n" "vmeter b c 0" "r2 c 0 1meg" \
+        .control "set wr_singlescale" "set wr_vecnames" "save i(vmeter)" \
+        [lock::until "tran 10n 50u 0 0.1u" 17e-6 50e-6 4e6] "wrdata [file join $dir $name.txt] i(vmeter)" \
+        .endc .end] \n]
+    close $f
+    exec ngspice -b $deck 2>@1
+    lindex [dict get [meas::read_table [file join $dir $name.txt]] time] end
+}
+
+test until-3.1 {ngspice ends a settling run at the check where it settled} -body {
+    set end [settling rc "v1 a 0 pwl(0 0 1u 2)"]
+    expr {$end > 36e-6 && $end < 36.2e-6 ? "ok" : $end}
+} -result ok
+
+test until-3.2 {a current that keeps rising runs to its end} -body {
+    set end [settling ramp "v1 a 0 pwl(0 0 50u 2)"]
+    expr {abs($end - 50e-6) < 1e-9 ? "ok" : $end}
+} -result ok
 
 # records up to a time
 test before-1.1 {samples at or before the time are kept in every column} -body {

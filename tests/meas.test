@@ -811,6 +811,32 @@ test window-2.2 {an empty window} -body {
     meas::window {0.0 1e-6 2e-6} {1 2 3} 2e-6 1e-6
 } -returnCodes error -match glob -result {*is empty*}
 
+test uniform-1.1 {uneven samples on a 1 us grid up to the last time, every column} -body {
+    set table {time {0.0 0.5e-6 2.5e-6 3.2e-6} a {0.0 1.0 5.0 8.5} b {4.0 4.0 0.0 7.0}}
+    set grid [meas::uniform $table 1e-6]
+    lmap name {time a b} {lmap v [dict get $grid $name] {format %.4g $v}}
+} -result {{0 1e-06 2e-06 3e-06} {0 2 4 7.5} {4 3 1 5}}
+
+test uniform-1.2 {a grid point just past the last time by rounding is kept} -body {
+    lmap v [dict get [meas::uniform {time {0.0 1e-6 2.9999999999e-6} a {1 2 3}} 1e-6] a] {format %.6g $v}
+} -result {1 2 2.5 3}
+
+test uniform-2.1 {a table without a time column} -body {
+    meas::uniform {a {1 2 3}} 1e-6
+} -returnCodes error -errorCode {ASHTUNE MEAS INPUT} -match glob -result {*no time column*}
+
+test uniform-2.2 {a step of zero} -body {
+    meas::uniform {time {0 1 2} a {1 2 3}} 0
+} -returnCodes error -match glob -result {*step must be positive*}
+
+test uniform-2.3 {a time that goes back} -body {
+    meas::uniform {time {0 2e-6 1e-6} a {1 2 3}} 1e-6
+} -returnCodes error -match glob -result {*not strictly increasing*}
+
+test uniform-2.4 {a column shorter than the time} -body {
+    meas::uniform {time {0 1e-6 2e-6} a {1 2}} 1e-6
+} -returnCodes error -match glob -result {*unequal lengths*}
+
 test excursion-1.1 {whole cycles of a sine of 0.3 on an offset of 2} -body {
     set values {}
     for {set i 0} {$i < 40} {incr i} {
