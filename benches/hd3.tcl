@@ -6,8 +6,11 @@ set found [testbench::tuned {3e6 4e6}]
 foreach target {3e6 4e6} label {3m0 4m0} {
     lassign [dict get $found $target] itune result
     testbench::figure itune_${label}_ua [expr {$itune * 1e6}]
-    foreach amplitude {0.1 0.2} level {100m 200m} {
-        lassign [testbench::hd3 ${level}_$label $itune $target $amplitude {v(outp) v(outn) i(vmeter)}] hd3 output record
+    # the 100 mV record also gives the AM-PM, which moved 0.33 degrees when its step was bounded
+    # to the record's step instead of half of it; the 200 mV record gives only its hd3, which
+    # moved 0.05 to 0.06 dB so at tt and ff_cold (scratch decks of the CI run of 0b9e508), in half the time
+    foreach amplitude {0.1 0.2} level {100m 200m} divisor {2 1} {
+        lassign [testbench::hd3 ${level}_$label $itune $target $amplitude {v(outp) v(outn) i(vmeter)} $divisor] hd3 output record
         testbench::figure hd3_${level}_${label}_dbc $hd3
         if {$level ne "100m"} {
             continue

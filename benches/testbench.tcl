@@ -219,15 +219,15 @@ proc testbench::tuned {targets {noise {}}} {
     return $found
 }
 
-# transient from power-up, sampled on a uniform grid
+# transient from power-up, sampled on a uniform grid, its time step bounded to step / divisor
 # it starts from zero on every node (uic), as the supply does: with the loop's nodes all
 # off at zero supply, klu missed that trivial operating point at ss_cold
-proc testbench::transient {tag itune signal stop step saves} {
+proc testbench::transient {tag itune signal stop step saves {divisor 2}} {
     variable levels
     variable signal_solver
     set body [sources $itune "pwl(0 0 1u {vdd})" $signal]\n[dut]\n$signal_solver
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave [join $saves { }]\n"
-    append body "tran $step $stop 0 [expr {$step / 2.0}] uic\nlinearize\n"
+    append body "tran $step $stop 0 [expr {$step / double($divisor)}] uic\nlinearize\n"
     append body "wrdata tran_$tag.txt [join $saves { }]\n.endc\n"
     spice::run tran_$tag $body $levels
     return [meas::read_table [file join $::env(SIGNOFF_DIR) tran_$tag.txt]]
@@ -261,11 +261,11 @@ proc testbench::tone_record {frequency} {
     return [list $step $stop [expr {$samples * $cycles}]]
 }
 
-# hd3 of a tone at the centre
+# hd3 of a tone at the centre, its time step bounded to the record's step / divisor
 # returns the hd3, the output amplitude and every saved vector over the record
-proc testbench::hd3 {tag itune frequency amplitude {saves {v(outp) v(outn)}}} {
+proc testbench::hd3 {tag itune frequency amplitude {saves {v(outp) v(outn)}} {divisor 2}} {
     lassign [tone_record $frequency] step stop count
-    set table [transient $tag $itune "sin(0 $amplitude $frequency)" $stop $step $saves]
+    set table [transient $tag $itune "sin(0 $amplitude $frequency)" $stop $step $saves $divisor]
     set record {}
     dict for {name values} $table {
         dict set record $name [tail $values $count]
