@@ -233,3 +233,16 @@ With the commutator's phases swapped (the planted fault) the loop leaves the loc
 
 That `.ci/run` passed the spec check (47 of 47 items, 2300 s) with the loop's off-state holds: the ac bench's 16 mismatch samples, and the blocker bench at every corner. The lock bench took 208 to 235 s of wall time a corner for the 4.0 MHz clock and 183 to 279 s for the 3.0 MHz one, the step bench 364 to 387 s, the acquire bench 576 to 619 s, but about 1450 s at ss_hot, whose 120 µs power-up had not settled (lock at 106.8 µs) and ran again to 220 µs; the power-up now runs 140 µs first. The hd3 bench took 520 to 574 s a corner against 765 to 841 s in the run of 3ac0dae. signoff started the benches in the order of their first rows, the locked file's first, so the blocker bench, whose first row was then behind the loop's, started last, at 1673 to 1825 s; its row now comes second among the project's own. The planted faults took 788 s. In the next `.ci/run` (revision 8ee8972, second lock run of 80 µs, power-up of 140 µs) both configurations ended in SIGNOFF PASS: the spec check took 1695 s, with the acquire bench at 467 to 484 s a corner, the step bench 233 to 255 s, the lock bench 170 to 184 s and the lock_3m0 bench 157 to 227 s (wall time of each run folder on 8 shared cores), and the planted faults 875 s; the whole run took 43 min 18 s, over the 30 minutes aimed at. The hd3 bench took 820 to 845 s a corner in that run against 520 to 574 s in the run before with the same filter decks, so the bench times vary by half between runs on this machine.
 
+
+## Run time of the checks
+
+With the loop in the IP the `.ci/run` took 43 to 46 minutes, and the loop's transients cost about 3.4 s a microsecond at tt whatever their step bound: at 4 ns and 8 ns a 40 µs lock run kept 35482 and 33016 of the 42662 time points it needs at 2 ns (clock edges, limiter and commutator switching), in 126 and 128 s against 147 s, and moved the settled tuning current by 0.25 and 1.3%; reltol 1e-3 on the default solver saved 20% (scratch copies of the lock bench's 4.0 MHz deck at tt; on KLU that reltol stopped with "timestep too small" at the end of the supply ramp). So the runs were shortened instead:
+
+- Every loop run ends once settled. From two windows after its start ngspice compares the tuning current's means over the last two 8 µs windows every microsecond (`stop when` and `resume` in the control block, `lock::until`) and ends the run when they differ by less than 0.05%, half the 0.1% that `lock::settled` then allows on the same windows. The power-up ended at 73 µs at tt instead of 140 µs, lock time 54.98 µs against 55.48 µs; the step run at 58 µs instead of 72 µs, overshoot 0.40% against 0.32%; the lock runs at 40 µs (4.0 MHz) and 37 µs (3.0 MHz) at ss_hot, lock error −0.0676% and −0.847% against −0.0676% and −0.849% (`signoff sim build/dev/ashtune.toml` of each bench, schematic loop). The tuning current is taken onto a 10 ns grid as before (`meas::uniform`), since ngspice's own points hold sub-nanosecond spikes of about 1% at the clock edges that made the step's overshoot 29.5% and the ripple 2.3% on the raw points. A lock run that has not settled goes on up to 120 µs in the same run instead of starting again from its integrator; with the commutator's phases swapped and a first threshold of 0.08% it ended at 60 to 85 µs at the four corners with the same figures as before (+39.0, −59.7, +12.2 and +72.9%, scratch copy of the fault), and with 0.05% the CI run of 0b9e508 failed `lock_error_4m0` with −59.7 to +73.0%.
+- The power-up that gives each ac run its nodesets lasts 10 µs instead of 20 µs (7.6 against 10.4 s at tt and 4 µA, most of it the deck's set-up), and a step of a tuning search within 10% of a current already powered up starts its operating point from that power-up's nodesets, falling back to its own power-up if that fails. The ac bench's 16 mismatch samples at tt all converged so, with gains within 0.0001 dB of the CI run's (`signoff sim build/dev/ashtune.toml ac --corner tt --samples 16`).
+- The hd3 bench's 200 mV records bound their step to the record's step (T/200) instead of half of it; their hd3 moved by 0.05 to 0.06 dB at tt and ff_cold (scratch decks). The 100 mV records, which give the AM-PM, keep T/400.
+- signoff splits its workers evenly among the planted faults, `-j 8` giving each two, so the lock bench's four corners under the commutator fault ran two at a time (1052 s). `make signoff` passes `-j 12`: each fault has four, and the spec check runs twelve simulations on the eight cores.
+
+The `.ci/run` of revision 0b9e508 (the first three and `-j 12`; clean clone beside ../shared, empty HOME) ended both configurations in SIGNOFF PASS and took 32 min 52 s: spec check 1531 s, planted faults 419 s. The hd3 bench took 1162 to 1251 s a corner of it, 29% of the spec check's run-folder time, the blocker bench 559 to 627 s and the acquire bench 354 to 755 s.
+
+The `.ci/run` of revision e29894d (with the hd3 change as well, same conditions) also ended both configurations in SIGNOFF PASS and took 33 min 11 s: spec check 1564 s, planted faults 403 s. The spec check's share did not fall with the hd3 change, so the bench times of this machine still vary by more than the change saves; the 30 minutes are not yet reached.
