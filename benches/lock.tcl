@@ -144,16 +144,21 @@ proc lock::hold {node voltage} {
         ".model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12"] \n]
 }
 
+# whole clock periods in one of the windows that show the tuning current settled
+proc lock::periods {frequency} {
+    variable window
+    return [expr {int(round($window * $frequency))}]
+}
+
 # control lines of a loop transient that ends once the tuning current has settled:
 # from first on, every microsecond, ngspice compares the tuning current's mean over the
 # last window of the lock windows with the one before, and ends the run when it has moved
 # by less than margin times the drift lock::settled allows; otherwise the run goes on to stop
 proc lock::until {tran first stop frequency} {
-    variable window
     variable drift
     variable margin
     variable every
-    set span [expr {round($window * $frequency) / double($frequency)}]
+    set span [expr {[periods $frequency] / double($frequency)}]
     if {$first < 2.0 * $span || $first >= $stop} {
         error "lock::until: the first check at $first s must lie between two windows\
             ([expr {2.0 * $span}] s) and the run's end at $stop s"
@@ -222,15 +227,13 @@ proc lock::steady {tag table column frequency count tolerance} {
 
 # the tuning current over the windows of the lock runs
 proc lock::settled {tag table frequency} {
-    variable window
     variable drift
-    return [steady $tag $table i(vmeter) $frequency [expr {int(round($window * $frequency))}] $drift]
+    return [steady $tag $table i(vmeter) $frequency [periods $frequency] $drift]
 }
 
 # mean supply of the loop's blocks over the same windows
 proc lock::supply {tag table frequency} {
-    variable window
-    set count [expr {int(round($window * $frequency))}]
+    set count [periods $frequency]
     return [dict get [steady "$tag supply" $table i(vsupply) $frequency $count 0.002] mean]
 }
 
