@@ -259,6 +259,9 @@ proc lock::main {frequencies} {
         error "lock: no clock frequency given"
     }
     testbench::core_figure
+
+    # the filter is read with itune open, at the loop's current alone
+    set testbench::pin {}
     set map [map]
     foreach frequency $frequencies {
         set label [string map {. m} [format %.1f [expr {$frequency / 1e6}]]]

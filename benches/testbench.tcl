@@ -19,18 +19,23 @@ namespace eval testbench {
     # a search step within this fraction of a current already powered up starts its operating
     # point from that power-up's nodesets; its first steps lie 2 to 5% from the next ones
     variable near 0.1
+
+    # the itune pin's lines beside its current source; the lock bench empties them, since
+    # with lock_en high itune is open and the loop's current is all the bias tree gets
+    variable pin [list "ritune vdd itune 20meg"]
 }
 
 # supply, tuning current and input drive
 # vcm is copied by a bench buffer so that the 1 kohm sources do not load the divider
 # a signal given as an expression (v = ...) becomes a behavioural source
 proc testbench::sources {itune supply signal} {
+    variable pin
     set source [expr {[string match "v =*" $signal] ? "bsig" : "vsig"}]
     return [join [list \
         "vdd vdd 0 $supply" \
         "vmeter vdd vddip 0" \
         "iitune vdd itune dc $itune" \
-        "ritune vdd itune 20meg" \
+        {*}$pin \
         "citune itune 0 1p" \
         "ecm cmi 0 vcm 0 1" \
         "$source sig 0 $signal" \

@@ -20,8 +20,7 @@ xrtn tn vcm vss rhigh w=0.5u l=895u
 xdummy vdd vss vcm vcm ap an vss vdd vbpc vbpd vbnc vcm gm_core n=1
 
 * node capacitors, a third of the end resonator's with its coupling mim grounded
-* 2% smaller, which with the limiter's lag and the integrator's bleed centres
-* the lock error over the corners
+* 2% smaller, trimmed against the limiter's lag and the integrator's bleed
 xcap ap vss cap_cmim w=45.12u l=45.12u
 xcan an vss cap_cmim w=45.12u l=45.12u
 xcbp bp vss cap_cmim w=45.88u l=45.88u

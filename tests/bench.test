@@ -68,6 +68,21 @@ test near_start-2.1 {no power-up yet} -body {
     testbench::near_start 7e-6
 } -result {}
 
+# sources at the itune pin
+
+test sources-1.1 {the pin's 20 Mohm in every deck, none with the pin emptied, the current source in both} -setup {
+    set saved $testbench::pin
+} -body {
+    set host [testbench::sources 12e-6 "dc 3.3" "dc 0"]
+    set testbench::pin {}
+    set open [testbench::sources 12e-6 "dc 3.3" "dc 0"]
+    list [regexp -line {^ritune vdd itune 20meg$} $host] [regexp {ritune} $open] \
+        [regexp -line {^iitune vdd itune dc 12e-6$} $open] \
+        [expr {[llength [split $host \n]] - [llength [split $open \n]]}] [regexp {\n\n} $open]
+} -cleanup {
+    set testbench::pin $saved
+} -result {1 0 1 1 0}
+
 # netlist of the gyrator core
 
 set netlists [file join $here cases netlist]
