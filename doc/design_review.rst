@@ -311,3 +311,21 @@ The section of the plan on the tuning loop was read against the whole plan and w
      - CI's wall time in the README. The lock bench's time per corner in the design notes.
 
 The minor points were taken into the plan. The B node peaks at the clock's edges and crosses zero between them at lock, so the commutator is aligned to the edges. No ceiling rule against the third harmonic was kept. The ceiling comes from the same constant-gm reference as the floor. It was 18.4 to 31.3 µA over the corners (1.35 times the 4.0 MHz current at ss_hot), and at ff_cold it tuned the replica to about 7.3 MHz, below three times a 3.0 MHz clock (scratch runs of the tuning source with int forced, schematic). Since the ceiling took a cascode it is 16.1 to 29.2 µA, at least 1.25 times the 4.0 MHz current of every corner, and lower at every corner than before, so the replica at ff_cold stays below the 7.3 MHz found then (an inference from the lower current; the replica was not run at the new ceiling). A start from the ceiling is run in the limits of the loop, outside this review. The phase margin at ff_cold tuned to 3.0 MHz is covered by the clock step, whose overshoot shows it.
+
+Findings on the built loop
+--------------------------
+
+.. list-table:: Findings on the built loop
+   :header-rows: 1
+   :widths: 3 37 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The lock benches read the filter with 20 MΩ from vdd to itune, 0.12 µA above the loop's current, hiding a −1.2% lock error at 3.0 MHz.
+     - serious
+     - The locked filter is read with itune open.
+     - ``lock_error_3m0`` and ``lock_error_4m0``.

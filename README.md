@@ -16,7 +16,7 @@ Three shunt gyrator resonators are coupled by two series cap_cmim capacitors. Ea
               tuning_source (floor, ceiling, 500 kHz pole, about 70 uS) <------------------------'
 ```
 
-The tuning loop (`tuning_loop`) sets the tuning current itself when lock_en is high. The clock steers a square current from the tail line into the A node of `gyrator_replica`, a copy of the end resonator at a third of its size with its own termination and an unbiased input cell. At resonance the replica's B node crosses zero halfway between the clock's edges. `lock_detector` amplifies it in five AC-coupled NMOS stages and commutates it with the clock into a 10 pF integrator, so its average is zero at lock and the detector switches fully even far from lock. `tuning_source` turns the integrator voltage into a current that it sources into the itune node, through a 500 kHz pole, between a floor and a ceiling from a constant-gm reference, and the charge current follows the tuning current, so the loop's bandwidth holds over tuning and corners. Any current at the itune pin adds to the loop's. lock_en low turns the reference, the replica, the detector and the tuning source off and holds the integrator at vss, so that itune alone tunes the filter, as every row of the specification is measured.
+The tuning loop (`tuning_loop`) sets the tuning current itself when lock_en is high. The clock steers a square current from the tail line into the A node of `gyrator_replica`, a copy of the end resonator at a third of its size with its own termination and an unbiased input cell. At resonance the replica's B node crosses zero halfway between the clock's edges. `lock_detector` amplifies it in five AC-coupled NMOS stages and commutates it with the clock into a 10 pF integrator, so its average is zero at lock and the detector switches fully even far from lock. `tuning_source` turns the integrator voltage into a current that it sources into the itune node, through a 500 kHz pole, between a floor and a ceiling from a constant-gm reference, and the charge current follows the tuning current, so the loop's bandwidth holds over tuning and corners. The loop only adds to a current at the itune pin, so itune is left open while lock_en is high. lock_en low turns the reference, the replica, the detector and the tuning source off and holds the integrator at vss, so that itune alone tunes the filter, as every row of the specification is measured.
 
 ## Pins
 
@@ -25,7 +25,7 @@ The tuning loop (`tuning_loop`) sets the tuning current itself when lock_en is h
 | vdd, vss | supply | 3.0 to 3.6 V |
 | inp, inn | input | common mode at vcm, 100 mV peak differential nominal |
 | outp, outn | output | PMOS followers, 2 pF sampling load each side |
-| itune | input | 4 to 32 µA sunk into the pin |
+| itune | input | 4 to 32 µA sunk into the pin; left open while lock_en is high, since the loop only adds to a pin current and cannot reach the clock with a host current present |
 | vcm | output | 0.345·vdd (1.04 to 1.24 V), a tap of an rppd divider with an output resistance of 22.1 kΩ at tt (19.7 to 24.8 kΩ over the corners); a driving stage must buffer it |
 | clk | input | excitation clock, 0 to vdd square, 3.0 to 4.0 MHz, 45 to 55% duty; held low when unused |
 | lock_en | input | 0 or vdd; high runs the tuning loop, low leaves the tuning to itune |
@@ -90,34 +90,36 @@ AM-PM tuned to 3.0 MHz misses at ff_cold, where the pair's overdrive is least: t
 
 The model's centre agrees with the transistors' (extracted core) within 0.51, 0.47, 0.50 and 0.59% at 4 µA and 0.53, 0.46, 0.47 and 0.56% at 32 µA at tt, ss_hot, ss_cold and ff_cold (rows `model_fc_4u` and `model_fc_32u`, limit 3%, same runs). These figures come from linear model cards, before any odd term is fitted; the cells are characterised with their nodes at the level that the DDAs hold, about 9 mV above vcm. Against the transistors tuned to the same centre, the model's gain is 0.16 to 0.22 dB higher, its bandwidth 0.13 to 0.16 points wider and its noise at 4.0 MHz 1.6 to 2.7 µV lower over the corners and both tunings (printed rows `model_gain_3m0` to `model_noise_4m0`). The odd terms to the seventh order come from a DC sweep of each held cell (n = 6, 4 and 2). The planted fault of the model, the middle node given the end nodes' MIMs, is caught by `model_fc_4u` in the same CI run, and the planted fault of the filter, the end terminations sized like the gyrator cells, by `function_tt`.
 
-The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the `.ci/run` of revision f8a0886 (again SIGNOFF PASS in that of 8ee8972): zero DRC errors, an LVS match of 46 devices and 15 ports, the planted fault of the core (the pair of Gm2 uncrossed) caught by LVS, and the resonance of one core with the filter's node capacitance at 32 µA of 6.23, 4.57, 6.19 and 8.06 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). Both configurations end in SIGNOFF PASS. The core covers 21230 µm² (the stretch row `core_area`), twice the first cell's core.
+The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the `.ci/run` of revision f8a0886 (again SIGNOFF PASS in that of 8ee8972): zero DRC errors, an LVS match of 46 devices and 15 ports, the planted fault of the core (the pair of Gm2 uncrossed) caught by LVS, and the resonance of one core with the filter's node capacitance at 32 µA of 6.23, 4.57, 6.19 and 8.06 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). In the `.ci/run` of revision 9ae9d78 the core's configuration ended in SIGNOFF PASS and the filter's in SIGNOFF OPEN, with the lock error against a 3.0 MHz clock pending. The core covers 21230 µm² (the stretch row `core_area`), twice the first cell's core.
 
 The whole `.ci/run` of revision f8a0886 took 18 min 48 s of wall time on 8 cores from a clean clone with an empty HOME; signoff's spec check of the filter took 738 s of it and the planted faults 361 s. That clone had no ../shared beside it, so signoff compared no locked files. The `.ci/run` of revision 0058ec1 (documents only since f8a0886), in a clean clone beside ../shared with an empty HOME, found both limits files equal to the locked ones, ended both configurations in SIGNOFF PASS and took 21 min 18 s.
 
 ### Tuning loop
 
-The loop's figures come from the lock, lock_3m0, acquire and step benches of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 3fcf54f: the loop's blocks schematic, the extracted core in the filter. Each lock run finds the tuning current at which the replica alone peaks at the clock (ac), holds the integrator there through the supply ramp, runs 40 µs (once more from the integrator voltage where it ended, if the current is still moving), and takes the tuning current settled over the last 8 µs. The filter's ac at that current gives its centre, and the lock error is that centre against the clock. Lock time is from power-up with lock_en high, itune open and a 4.0 MHz clock, to the tuning current within 0.2% of its final value. The locked power is the filter's supply at the settled current with lock_en low plus the supply of the loop's blocks, metered apart in the lock run.
+The loop's figures come from the lock, lock_3m0, acquire and step benches of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 9ae9d78: the loop's blocks schematic, the extracted core in the filter. Each lock run finds the tuning current at which the replica alone peaks at the clock (ac), holds the integrator there through the supply ramp, and runs until the tuning current has settled, for at most 120 µs. The filter's ac at the tuning current settled over the last 8 µs, with itune carrying that current alone as in the locked IP, gives its centre, and the lock error is that centre against the clock. Lock time is from power-up with lock_en high, itune open and a 4.0 MHz clock, to the tuning current within 0.2% of its final value. The locked power is the filter's supply at the settled current with lock_en low plus the supply of the loop's blocks, metered apart in the lock run.
+
+These figures are for nominal devices; with random mismatch the lock error fails ±1.0% (tt, 4.0 MHz clock).
 
 | Figure | Goal | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
-| lock error, 3.0 MHz clock (%) | within ±1.0 | −0.28 | −0.85 | −0.05 | +0.89 | binding |
-| lock error, 4.0 MHz clock (%) | within ±1.0 | +0.11 | −0.07 | +0.27 | +0.91 | binding |
-| lock error against the ±0.5% goal | within ±0.5 | as above | | | | missed at ss_hot and ff_cold, pending |
-| ripple of the tuning current, 3.0 MHz (% p-p) | ≤ 0.1 | 0.018 | 0.025 | 0.041 | 0.016 | binding |
-| ripple of the tuning current, 4.0 MHz (% p-p) | ≤ 0.1 | 0.028 | 0.067 | 0.053 | 0.018 | binding |
-| lock time from power-up, 4.0 MHz (µs) | ≤ 200 | 55.5 | 106.8 | 97.1 | 32.4 | binding |
-| overshoot after a 3.5 to 3.6 MHz clock step (%) | ≤ 20 | 0.32 | 0.29 | 0.37 | 4.46 | binding |
-| supply power locked at 4.0 MHz, no signal (mW) | ≤ 6 at tt | 6.10 | 9.64¹ | 5.49¹ | 4.52¹ | missed at tt, pending |
+| lock error, 3.0 MHz clock (%) | within ±1.0 | −1.19 | −1.23 | −0.81 | −0.79 | missed at tt and ss_hot, pending |
+| lock error, 4.0 MHz clock (%) | within ±1.0 | −0.35 | −0.25 | −0.11 | −0.02 | binding |
+| lock error against the ±0.5% goal | within ±0.5 | as above | | | | met at 4.0 MHz and binding; missed at 3.0 MHz at every corner, pending |
+| ripple of the tuning current, 3.0 MHz (% p-p) | ≤ 0.1 | 0.021 | 0.032 | 0.037 | 0.019 | binding |
+| ripple of the tuning current, 4.0 MHz (% p-p) | ≤ 0.1 | 0.028 | 0.067 | 0.069 | 0.025 | binding |
+| lock time from power-up, 4.0 MHz (µs) | ≤ 200 | 55.0 | 106.1 | 96.8 | 32.2 | binding |
+| overshoot after a 3.5 to 3.6 MHz clock step (%) | ≤ 20 | 0.40 | 0.37 | 0.45 | 4.36 | binding |
+| supply power locked at 4.0 MHz, no signal (mW) | ≤ 6 at tt | 6.06 | 9.60¹ | 5.45¹ | 4.46¹ | missed at tt, pending |
 | supply power of the loop's blocks, 4.0 MHz (mW) | none | 0.72 | 1.11 | 0.63 | 0.55 | printed |
-| supply power with lock_en low at the same current (mW) | none | 5.38 | 8.52 | 4.86 | 3.97 | printed |
+| supply power with lock_en low at the same current (mW) | none | 5.33 | 8.49 | 4.83 | 3.91 | printed |
 
-The spread of the lock error over the corners, about 1.7%, is not the loop's: a lone replica of the end resonator peaks between 0.8% below and 0.7% above the filter's centre at the filter's own tuning currents, moving with the current, and faster limiter stages, more charge current, another drive level or floor moved every corner alike (`doc/attempts/lock_error_goal_3m0-*.md`). The replica's capacitors and a 15 nA bleed from the integrator centre what is left inside ±1.0%. The loop adds 0.72 mW at tt when locked, most of it the replica's 12 tail units, so the whole IP draws slightly more than the 6 mW goal (`doc/attempts/power_locked-*.md`). With lock_en low the loop draws no current, and the specification's power row is met as before. In that run the lock bench took 208 to 235 s of wall time a corner for the 4.0 MHz clock and 183 to 279 s for the 3.0 MHz one, the step bench 364 to 387 s, and the acquire bench 580 to 620 s, but about 1450 s at ss_hot, where the 120 µs power-up had not settled and ran again to 220 µs; the power-up now runs 140 µs first.
+With a 3.0 MHz clock the lock error fails the ±1.0% bound at tt (−1.19%) and at ss_hot (−1.23%), and `lock_error_3m0` stands in `signoff/pending` with these figures. The locked filter sits 0.8 to 1.2% below a 3.0 MHz clock at every corner and within 0.35% of a 4.0 MHz one. The error comes from the replica rather than the loop: a lone replica of the end resonator peaks between 0.8% below and 0.7% above the filter's centre at the filter's own tuning currents, moving with the current, and faster limiter stages, more charge current, another drive level or floor moved every corner alike (`doc/attempts/lock_error_goal_3m0-*.md`). The loop adds 0.72 mW at tt when locked, most of it the replica's 12 tail units, so the whole IP draws slightly more than the 6 mW goal (`doc/attempts/power_locked-*.md`). With lock_en low the loop draws no current, and the specification's power row is met as before. In that run the lock bench took 215 to 256 s of wall time a corner, the lock_3m0 bench 215 to 324 s, the step bench 303 to 360 s and the acquire bench 307 to 662 s (from the times of the files in each run folder).
 
 ¹ The sum of the two supplies the lock bench prints at that corner; the goal holds at tt and 3.3 V.
 
-With the tuning loop the `.ci/run` of revision 8ee8972, in a clean clone beside ../shared with an empty HOME, ended both configurations in SIGNOFF PASS with every locked row met and took 43 min 18 s of wall time on 8 cores: signoff's spec check took 1695 s (738 s before the loop) and the planted faults 875 s (361 s before). Every transistor bench of the filter carries the loop's blocks (off), which about doubles the time of each transient (a 15 µs hd3 transient at tt took 220 s with them and 108 s without, scratch decks). The loop's runs now end once the tuning current has settled, the tuning searches reuse a nearby power-up, the hd3 bench's 200 mV records take half as many points, and signoff runs with 12 workers so that the faulted lock bench runs its four corners at once (design notes, "Run time of the checks"). The `.ci/run` of revision 0b9e508, with all of these but the hd3 change, took 32 min 52 s: spec check 1531 s, planted faults 419 s. The `.ci/run` of revision e29894d, with the hd3 change as well, ended both configurations in SIGNOFF PASS and took 33 min 11 s (spec check 1564 s, planted faults 403 s): bench times vary by up to half between runs on this machine, and the 30 minutes are not yet reached. The ac decks keep their 1 TΩ shunt for the nodes inside the replica's cells, which no switch reaches.
+With the tuning loop the `.ci/run` of revision 8ee8972, in a clean clone beside ../shared with an empty HOME, ended both configurations in SIGNOFF PASS with every locked row met and took 43 min 18 s of wall time on 8 cores: signoff's spec check took 1695 s (738 s before the loop) and the planted faults 875 s (361 s before). Every transistor bench of the filter carries the loop's blocks (off), which about doubles the time of each transient (a 15 µs hd3 transient at tt took 220 s with them and 108 s without, scratch decks). The loop's runs now end once the tuning current has settled, the tuning searches reuse a nearby power-up, the hd3 bench's 200 mV records take half as many points, and signoff runs with 12 workers so that the faulted lock bench runs its four corners at once (design notes, "Run time of the checks"). The `.ci/run` of revision 0b9e508, with all of these but the hd3 change, took 32 min 52 s: spec check 1531 s, planted faults 419 s. The `.ci/run` of revision e29894d, with the hd3 change as well, ended both configurations in SIGNOFF PASS and took 33 min 11 s (spec check 1564 s, planted faults 403 s): bench times vary by up to half between runs on this machine. The `.ci/run` of revision 9ae9d78, in a clean clone beside ../shared with an empty HOME, passed and took 30 min 27 s (spec check 1389 s, planted faults 413 s), still above 30 minutes: the drawn core's configuration ended in SIGNOFF PASS and the filter's in SIGNOFF OPEN, since its one failed row, `lock_error_3m0`, is on the pending list. The ac decks keep their 1 TΩ shunt for the nodes inside the replica's cells, which no switch reaches.
 
-The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters. It is generated by `make datasheet` from a finished sign-off run, and the one committed is still that of revision f8a0886, without the loop: no run with the loop has finished yet, so `doc/datasheet.in` holds the loop's section, the clk and lock_en pins and the figures above, and `doc/lock_powerup.png` is not drawn yet.
+The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the tuning loop, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters. `make datasheet` generates it from `doc/datasheet.in`, the records in `doc/records/` and the values and power-up record of a finished sign-off run, here the `.ci/run` of revision 9ae9d78.
 
 ## Layout
 

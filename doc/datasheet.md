@@ -23,7 +23,7 @@ The filter is a chain of three gyrator resonators coupled by two series MIM capa
 | vss | supply | ground |
 | inp, inn | input | differential input, AC-coupled by the attenuator's series MIMs (about 0.6 pF each side, a 20 µm square), its gates biased at vcm through 1 MΩ; 100 mV peak nominal; characterised with 1 kΩ in series with each side |
 | outp, outn | output | PMOS followers, output common mode about 1.8 V at tt (1.82 V tuned to 4.0 MHz, ac bench power-up); characterised into 2 pF on each side |
-| itune | input | tuning current, 4 to 32 µA sunk into the pin; the centre rises with the current |
+| itune | input | tuning current, 4 to 32 µA sunk into the pin; the centre rises with the current; left open while lock_en is high, since the loop only adds to a pin current and cannot reach the clock with a host current present |
 | vcm | output | common-mode reference, 0.345·vdd (1.04 to 1.24 V); output resistance 22.1 kΩ at tt, 19.7 to 24.8 kΩ over the corners, so a driving stage must buffer it |
 | clk | input | excitation clock for the tuning loop, 0 to vdd square, 3.0 to 4.0 MHz, 45 to 55% duty; held low when unused |
 | lock_en | input | 0 or vdd; high runs the tuning loop, low leaves the tuning to itune |
@@ -58,27 +58,31 @@ The lines are the Verilog-A model over 16 currents from 4 to 32 µA and the poin
 
 ## Tuning loop
 
-With lock_en high the IP sets its own tuning current from the excitation clock at clk. The clock steers a square current from the tail line, about a sixtieth of a tail unit, into the A node of a replica of the end resonator at a third of its size (n = 2, its node capacitors scaled alike, its own termination and an unbiased input cell). At resonance the replica's B node crosses zero halfway between the clock's edges. Five AC-coupled NMOS stages amplify the B node and a commutator on the clock turns it into a charge current for a 10 pF integrator, so the average is zero at lock and full far from it. The integrator voltage sets, through a 500 kHz pole, a current of about 70 µS per volt that is sourced into the itune node, between a floor and a ceiling from a constant-gm reference. The charge current is mirrored from the tail line, so the loop's bandwidth holds over tuning and corners. The replica's capacitors are trimmed so that the loop puts the filter's centre, not the replica's, on the clock.
+With lock_en high the IP sets its own tuning current from the excitation clock at clk. The clock steers a square current from the tail line, about a sixtieth of a tail unit, into the A node of a replica of the end resonator at a third of its size (n = 2, its node capacitors scaled alike, its own termination and an unbiased input cell). At resonance the replica's B node crosses zero halfway between the clock's edges. Five AC-coupled NMOS stages amplify the B node and a commutator on the clock turns it into a charge current for a 10 pF integrator, so the average is zero at lock and full far from it. The integrator voltage sets, through a 500 kHz pole, a current of about 70 µS per volt that is sourced into the itune node, between a floor and a ceiling from a constant-gm reference. The charge current is mirrored from the tail line, so the loop's bandwidth holds over tuning and corners. The replica's capacitors are 2% smaller than a third of the end resonator's, trimmed against the limiter's lag and the integrator's bleed, so that the loop aims the filter's centre, not the replica's, at the clock.
 
 | Mode | lock_en | clk | Tuning current |
 |---|---|---|---|
 | external tuning | low | held low | from the itune pin; the loop draws no supply and the integrator is held at vss |
-| locked | high | 3.0 to 4.0 MHz square | from the loop, plus any current at the itune pin; itune may be left open |
+| locked | high | 3.0 to 4.0 MHz square | from the loop; itune left open while lock_en is high, since the loop only adds to a pin current and cannot reach the clock with a host current present |
 
-The figures below come from the lock, lock_3m0, acquire and step benches of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 3fcf54f (transistors: the loop's blocks schematic, the extracted core in the filter). The lock error is the filter's centre at the loop's settled tuning current against the clock. Each lock run starts from the current at which the replica's own ac response peaks, holds the integrator there through the supply ramp and runs 40 µs (once more from the integrator voltage where it ended, if the current is still moving), and the filter's ac is then run at the tuning current settled over its last 8 µs. The ceiling of the tuning current is cascoded, 16.1 to 29.2 µA over the corners (scratch runs of the tuning source with the integrator forced, schematic).
+The figures below come from the lock, lock_3m0, acquire and step benches of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 9ae9d78 (transistors: the loop's blocks schematic, the extracted core in the filter). The lock error is the filter's centre at the loop's settled tuning current against the clock. Each lock run starts from the current at which the replica's own ac response peaks, holds the integrator there through the supply ramp and runs until the tuning current has settled, for at most 120 µs, and the filter's ac is then run at the tuning current settled over its last 8 µs, with itune carrying that current alone as in the locked IP. The ceiling of the tuning current is cascoded, 16.1 to 29.2 µA over the corners (scratch runs of the tuning source with the integrator forced, schematic).
+
+These figures are for nominal devices; with random mismatch the lock error fails ±1.0% (tt, 4.0 MHz clock).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Goal |
 |---|---|---|---|---|---|
-| lock error at 3.0 MHz (%) | −0.28 | −0.85 | −0.05 | +0.89 | ±1.0 (goal ±0.5) |
-| lock error at 4.0 MHz (%) | +0.11 | −0.07 | +0.27 | +0.91 | ±1.0 (goal ±0.5) |
+| lock error at 3.0 MHz (%) | −1.19 | −1.23 | −0.81 | −0.79 | ±1.0 (goal ±0.5) |
+| lock error at 4.0 MHz (%) | −0.35 | −0.25 | −0.11 | −0.02 | ±1.0 (goal ±0.5) |
 | settled tuning current at 3.0 MHz (µA) | 7.39 | 12.75 | 7.43 | 4.79 | |
 | settled tuning current at 4.0 MHz (µA) | 12.76 | 23.19 | 12.88 | 8.10 | |
-| ripple of the tuning current at 3.0 MHz (% peak to peak) | 0.018 | 0.025 | 0.041 | 0.016 | ≤ 0.1 |
-| ripple of the tuning current at 4.0 MHz (% peak to peak) | 0.028 | 0.067 | 0.053 | 0.018 | ≤ 0.1 |
-| lock time from power-up, 4.0 MHz clock (µs) | 55.5 | 106.8 | 97.1 | 32.4 | ≤ 200 |
-| overshoot after a clock step from 3.5 to 3.6 MHz (%) | 0.32 | 0.29 | 0.37 | 4.46 | ≤ 20 |
-| supply power, locked at 4.0 MHz, no signal (mW) | 6.10 | 9.64¹ | 5.49¹ | 4.52¹ | ≤ 6 at tt |
-| supply power, lock_en low, same tuning current (mW) | 5.38 | 8.52 | 4.86 | 3.97 | |
+| ripple of the tuning current at 3.0 MHz (% peak to peak) | 0.021 | 0.032 | 0.037 | 0.019 | ≤ 0.1 |
+| ripple of the tuning current at 4.0 MHz (% peak to peak) | 0.028 | 0.067 | 0.069 | 0.025 | ≤ 0.1 |
+| lock time from power-up, 4.0 MHz clock (µs) | 55.0 | 106.1 | 96.8 | 32.2 | ≤ 200 |
+| overshoot after a clock step from 3.5 to 3.6 MHz (%) | 0.40 | 0.37 | 0.45 | 4.36 | ≤ 20 |
+| supply power, locked at 4.0 MHz, no signal (mW) | 6.06 | 9.60¹ | 5.45¹ | 4.46¹ | ≤ 6 at tt |
+| supply power, lock_en low, same tuning current (mW) | 5.33 | 8.49 | 4.83 | 3.91 | |
+
+With a 3.0 MHz clock the lock error fails the ±1.0% bound at tt (−1.19%) and at ss_hot (−1.23%), and misses the ±0.5% goal at every corner. With a 4.0 MHz clock it meets both at every corner.
 
 ![lock from power-up](lock_powerup.png)
 
@@ -88,9 +92,11 @@ The plot is the tuning current from power-up at tt with lock_en high, itune open
 
 ## Characteristics
 
-Min and max are the least and greatest value over the four corners, or over the 16 mismatch samples at tt where the row says so, and typ is the value at tt. A row judged at one corner only shows its value there. The table is made by `make datasheet` from the values of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 3fcf54f on 2026-12-24, with the specification's rows first and the project's own rows after them. A row marked stretch gates nothing, and a stretch row without a limit is printed only. The From column of each transistor row comes from the run itself: every transistor bench prints whether the gyrator core of its netlist was the merged extraction, which stood in all three resonator positions, while the other blocks were schematic (sg13_hv devices with junction areas and estimated wire loads). signoff's own table calls these rows "met on the schematic", because their benches also hold cells that are not drawn. The model rows compare the model filter with the transistors at the same corner. The 1 dB compression point lies beyond the model's fitted range tuned to 4.0 MHz at tt, ss_hot and ss_cold and tuned to 3.0 MHz at tt and ss_hot: the model compresses less than 1 dB up to the edge of the range its odd terms are fitted to (0.16 dB at 257 mV at tt tuned to 4.0 MHz), and signoff keeps no value for a row that a corner leaves without one; the model bench gave 264 mV tuned to 4.0 MHz at ff_cold and 268 and 209 mV tuned to 3.0 MHz at ss_cold and ff_cold. ff_cold is the corner at 3.6 V, where the supply power at 32 µA is greatest.
+Min and max are the least and greatest value over the four corners, or over the 16 mismatch samples at tt where the row says so, and typ is the value at tt. A row judged at one corner only shows its value there. The table is made by `make datasheet` from the values of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 9ae9d78 on 2026-12-25, with the specification's rows first and the project's own rows after them. A row marked stretch gates nothing, and a stretch row without a limit is printed only. The From column of each transistor row comes from the run itself: every transistor bench prints whether the gyrator core of its netlist was the merged extraction, which stood in all three resonator positions, while the other blocks were schematic (sg13_hv devices with junction areas and estimated wire loads). signoff's own table calls these rows "met on the schematic", because their benches also hold cells that are not drawn. The model rows compare the model filter with the transistors at the same corner. The 1 dB compression point lies beyond the model's fitted range tuned to 4.0 MHz at tt, ss_hot and ss_cold and tuned to 3.0 MHz at tt and ss_hot: the model compresses less than 1 dB up to the edge of the range its odd terms are fitted to (0.16 dB at 257 mV at tt tuned to 4.0 MHz), and signoff keeps no value for a row that a corner leaves without one; the model bench gave 264 mV tuned to 4.0 MHz at ff_cold and 268 and 209 mV tuned to 3.0 MHz at ss_cold and ff_cold. ff_cold is the corner at 3.6 V, where the supply power at 32 µA is greatest.
 
 Over 16 mismatch samples at ff_cold the gain at centre stays between −1.20 and −0.66 dB tuned to 3.0 MHz and between −1.00 and −0.65 dB tuned to 4.0 MHz (`make mismatch`, record `records/mismatch_ff_cold.txt`).
+
+The filter's centre against a 3.0 MHz clock misses its ±1.0% bound at tt (−1.19%) and ss_hot (−1.23%), and that row is listed as missed in `signoff/pending`.
 
 | Parameter | Min | Typ | Max | Limit | Unit | From |
 |---|---|---|---|---|---|---|
@@ -115,23 +121,23 @@ Over 16 mismatch samples at ff_cold the gain at centre stays between −1.20 and
 | output 10 us after a centre-frequency burst ends, relative to the burst | −83.3 | −80.9 | −79.8 | ≤ −40.0 | dB | transistors, extracted core |
 | power-up at 4 uA tuning until every resonator node is within 2% of its settled common mode | 1.83 | 1.85 | 2.08 | ≤ 50.0 | us | transistors, extracted core |
 | least phase margin of every common-mode feedback loop, at 4 and 32 uA tuning | 59.4 | 62.2 | 65.3 | ≥ 45.0 | deg | transistors, extracted core |
-| model centre against transistors at 4 uA tuning | 0.46 | 0.51 | 0.58 | ≤ 3.00 | % | model |
+| model centre against transistors at 4 uA tuning | 0.47 | 0.51 | 0.58 | ≤ 3.00 | % | model |
 | model centre against transistors at 32 uA tuning | 0.46 | 0.53 | 0.56 | ≤ 3.00 | % | model |
 | dynamic range, tuned to 4.0 MHz (stretch) | 39.0 | 41.2 | 44.2 | ≥ 54.0 | dB | model |
-| HD3, 200 mV peak differential at centre, tuned to 3.0 MHz (stretch) | −68.4 | −61.1 | −57.8 | ≤ −40.0 | dBc | transistors, extracted core |
-| HD3, 200 mV peak differential at centre, tuned to 4.0 MHz (stretch) | −75.4 | −65.0 | −60.2 | ≤ −40.0 | dBc | transistors, extracted core |
+| HD3, 200 mV peak differential at centre, tuned to 3.0 MHz (stretch) | −68.5 | −61.2 | −57.9 | ≤ −40.0 | dBc | transistors, extracted core |
+| HD3, 200 mV peak differential at centre, tuned to 4.0 MHz (stretch) | −75.5 | −65.1 | −60.2 | ≤ −40.0 | dBc | transistors, extracted core |
 | drawn gyrator core, bounding box (stretch) | 21230 |  | 21230 | none | um2 | layout |
-| power-up to the tuning current within 0.2% of its final value, lock_en high, itune open, 4.0 MHz clock | 32.4 | 55.5 | 107 | ≤ 200 | us | transistors, loop blocks only |
-| overshoot of the tuning current after the clock steps from 3.5 to 3.6 MHz | 0.29 | 0.32 | 4.46 | ≤ 20.0 | % | transistors, loop blocks only |
-| filter's centre at the loop's settled tuning current against a 3.0 MHz clock | −0.85 | −0.28 | 0.89 | −1.00 to 1.00 | % | transistors, extracted core |
-| filter's centre at the loop's settled tuning current against a 4.0 MHz clock | −0.07 | 0.11 | 0.91 | −1.00 to 1.00 | % | transistors, extracted core |
-| lock error against a 3.0 MHz clock, the goal beside the bound (stretch) | −0.85 | −0.28 | 0.89 | −0.50 to 0.50 | % | transistors, extracted core |
-| lock error against a 4.0 MHz clock, the goal beside the bound (stretch) | −0.07 | 0.11 | 0.91 | −0.50 to 0.50 | % | transistors, extracted core |
+| power-up to the tuning current within 0.2% of its final value, lock_en high, itune open, 4.0 MHz clock | 32.2 | 55.0 | 106 | ≤ 200 | us | transistors, loop blocks only |
+| overshoot of the tuning current after the clock steps from 3.5 to 3.6 MHz | 0.37 | 0.40 | 4.36 | ≤ 20.0 | % | transistors, loop blocks only |
+| filter's centre at the loop's settled tuning current against a 3.0 MHz clock | −1.23 | −1.19 | −0.79 | −1.00 to 1.00 | % | transistors, extracted core |
+| filter's centre at the loop's settled tuning current against a 4.0 MHz clock | −0.35 | −0.35 | −0.02 | −1.00 to 1.00 | % | transistors, extracted core |
+| lock error against a 3.0 MHz clock, the goal beside the bound (stretch) | −1.23 | −1.19 | −0.79 | −0.50 to 0.50 | % | transistors, extracted core |
+| lock error against a 4.0 MHz clock, the goal beside the bound | −0.35 | −0.35 | −0.02 | −0.50 to 0.50 | % | transistors, extracted core |
 | peak-to-peak ripple of the tuning current over its mean, locked to 3.0 MHz | 0.02 | 0.02 | 0.04 | ≤ 0.10 | % | transistors, extracted core |
 | peak-to-peak ripple of the tuning current over its mean, locked to 4.0 MHz | 0.02 | 0.03 | 0.07 | ≤ 0.10 | % | transistors, extracted core |
-| supply power of the whole IP locked to a 4.0 MHz clock, no signal: the filter at the settled current plus the loop's own supply (stretch), tt only | | 6.10 | | ≤ 6.00 | mW | transistors, extracted core |
+| supply power of the whole IP locked to a 4.0 MHz clock, no signal: the filter at the settled current plus the loop's own supply (stretch), tt only | | 6.06 | | ≤ 6.00 | mW | transistors, extracted core |
 | supply power of the loop's blocks locked to a 4.0 MHz clock, the tuning current included (stretch) | 0.55 | 0.72 | 1.11 | none | mW | transistors, extracted core |
-| supply power with lock_en low at the tuning current the loop settles to at 4.0 MHz, no signal (stretch) | 3.97 | 5.38 | 8.52 | none | mW | transistors, extracted core |
+| supply power with lock_en low at the tuning current the loop settles to at 4.0 MHz, no signal (stretch) | 3.91 | 5.33 | 8.49 | none | mW | transistors, extracted core |
 | tuning current the loop settles to with a 3.0 MHz clock (stretch) | 4.79 | 7.39 | 12.7 | none | uA | transistors, extracted core |
 | tuning current the loop settles to with a 4.0 MHz clock (stretch) | 8.10 | 12.8 | 23.2 | none | uA | transistors, extracted core |
 | supply power with a 100 mV tone, tuned to 4.0 MHz (stretch) | 3.91 | 5.37 | 8.54 | none | mW | transistors, extracted core |
@@ -139,7 +145,7 @@ Over 16 mismatch samples at ff_cold the gain at centre stays between −1.20 and
 | supply power without signal at 32 uA tuning (stretch) | 11.7 | 12.9 | 14.3 | none | mW | transistors, extracted core |
 | supply current without signal at 32 uA tuning (stretch) | 3.89 | 3.92 | 3.97 | none | mA | transistors, extracted core |
 | phase of a 100 mV carrier at centre against small signal at its frequency, tuned to 3.0 MHz (stretch) | −15.9 | −8.15 | −3.42 | −10.0 to 10.0 | deg | transistors, extracted core |
-| phase of a 100 mV carrier at centre against small signal at its frequency, tuned to 4.0 MHz | −9.83 | −4.87 | −1.89 | −10.0 to 10.0 | deg | transistors, extracted core |
+| phase of a 100 mV carrier at centre against small signal at its frequency, tuned to 4.0 MHz | −9.83 | −4.86 | −1.89 | −10.0 to 10.0 | deg | transistors, extracted core |
 | gain of a 100 mV carrier at centre against small signal at its frequency, tuned to 3.0 MHz | −0.04 | 0.00 | 0.00 | −0.10 to 0.10 | dB | transistors, extracted core |
 | gain of a 100 mV carrier at centre against small signal at its frequency, tuned to 4.0 MHz | −0.02 | 0.00 | 0.01 | −0.10 to 0.10 | dB | transistors, extracted core |
 | gain change of a 50 mV carrier at 3.5 MHz under a 300 mV tone at 1.8 MHz | −0.31 | −0.15 | −0.06 | −1.00 to 1.00 | dB | transistors, extracted core |

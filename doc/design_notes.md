@@ -209,7 +209,7 @@ The tuning current first rippled 0.12% peak to peak at 3.0 MHz (tt), as a sawtoo
 
 The AC couplings of the first limiter (six, 1 pF with 2 MΩ of rhigh, 80 kHz) led the carrier by about 9° at 3.0 MHz, and rhigh falls 20% from 27 to 125 °C. Stages 1 to 2 and 3 to 4 are now DC coupled, the rest through 2 pF.
 
-The replica's own ac peak and the filter's centre part by the tuning current: at the filter's own tuning currents a lone replica (node MIMs a third of the end resonator's less 1%) peaks 0.82% below the centre at ff_cold tuned to 3.0 MHz (4.71 µA) and 0.2 to 0.7% above it at 7.4 µA and more (scratch ac runs of `bias_tree` and `gyrator_replica`, 2000 points a decade). An exact copy of resonator 1 at n = 6, with the input cell biased and Cc grounded, moves alike (−2.52% at ff_cold tuned to 3.0 MHz to −1.04% at ss_hot tuned to 4.0 MHz), and so does a replica with its dummy input cell biased. With the limiter's lag the first loop that locked put the filter 2.3% above a 3.0 MHz clock at tt, and at −1.1 to +1.3% over the corners after a trim of the replica's MIMs. Faster limiter stages, more charge current, half the drive and a lower floor all moved the corners together (`doc/attempts/lock_error_goal_3m0-*.md`). A bleed of about 15 nA from the integrator, which the detector must supply in lock, narrowed the spread from 2.4% to 1.7%, and the replica's MIMs (45.12 µm and 45.88 µm squares) centre what is left. A first trim that grew the MIMs instead of shrinking them put the lock 8.5% off at tt.
+The replica's own ac peak and the filter's centre part by the tuning current: at the filter's own tuning currents a lone replica (node MIMs a third of the end resonator's less 1%) peaks 0.82% below the centre at ff_cold tuned to 3.0 MHz (4.71 µA) and 0.2 to 0.7% above it at 7.4 µA and more (scratch ac runs of `bias_tree` and `gyrator_replica`, 2000 points a decade). An exact copy of resonator 1 at n = 6, with the input cell biased and Cc grounded, moves alike (−2.52% at ff_cold tuned to 3.0 MHz to −1.04% at ss_hot tuned to 4.0 MHz), and so does a replica with its dummy input cell biased. With the limiter's lag the first loop that locked put the filter 2.3% above a 3.0 MHz clock at tt, and at −1.1 to +1.3% over the corners after a trim of the replica's MIMs. Faster limiter stages, more charge current, half the drive and a lower floor all moved the corners together (`doc/attempts/lock_error_goal_3m0-*.md`). A bleed of about 15 nA from the integrator, which the detector must supply in lock, narrowed the spread from 2.4% to 1.7%, and the replica's MIMs are 45.12 µm and 45.88 µm squares. The lock errors of the circuit as it stands are in the README. A first trim that grew the MIMs instead of shrinking them put the lock 8.5% off at tt.
 
 The lock bench holds the integrator at the voltage that gives the replica's own peak current through the supply ramp and lets go at 3 µs (a bench switch). With `.ic` alone the integrator moved during the ramp, to 0.3 µA of tuning current at ss_cold tuned to 3.0 MHz, and the loop had to acquire again. The integrator voltage for a tuning current comes from a slow ramp of int with the clock held low, and that ramp's supply start stopped with "timestep too small" on itune at ff_cold until its step was bounded to 10 ns.
 
