@@ -92,8 +92,6 @@ The model's centre agrees with the transistors' (extracted core) within 0.51, 0.
 
 The drawn core alone is judged by `signoff run signoff/gyrator_core.toml` in the `.ci/run` of revision f8a0886 (again SIGNOFF PASS in that of 8ee8972): zero DRC errors, an LVS match of 46 devices and 15 ports, the planted fault of the core (the pair of Gm2 uncrossed) caught by LVS, and the resonance of one core with the filter's node capacitance at 32 µA of 6.23, 4.57, 6.19 and 8.06 MHz at tt, ss_hot, ss_cold and ff_cold (limit at least 4.0 MHz, extracted core). In the `.ci/run` of revision 9ae9d78 the core's configuration ended in SIGNOFF PASS and the filter's in SIGNOFF OPEN, with the lock error against a 3.0 MHz clock pending. The core covers 21230 µm² (the stretch row `core_area`), twice the first cell's core.
 
-The whole `.ci/run` of revision f8a0886 took 18 min 48 s of wall time on 8 cores from a clean clone with an empty HOME; signoff's spec check of the filter took 738 s of it and the planted faults 361 s. That clone had no ../shared beside it, so signoff compared no locked files. The `.ci/run` of revision 0058ec1 (documents only since f8a0886), in a clean clone beside ../shared with an empty HOME, found both limits files equal to the locked ones, ended both configurations in SIGNOFF PASS and took 21 min 18 s.
-
 ### Tuning loop
 
 The loop's figures come from the lock, lock_3m0, acquire and step benches of `signoff run signoff/ashtune.toml` in the `.ci/run` of revision 9ae9d78: the loop's blocks schematic, the extracted core in the filter. Each lock run finds the tuning current at which the replica alone peaks at the clock (ac), holds the integrator there through the supply ramp, and runs until the tuning current has settled, for at most 120 µs. The filter's ac at the tuning current settled over the last 8 µs, with itune carrying that current alone as in the locked IP, gives its centre, and the lock error is that centre against the clock. Lock time is from power-up with lock_en high, itune open and a 4.0 MHz clock, to the tuning current within 0.2% of its final value. The locked power is the filter's supply at the settled current with lock_en low plus the supply of the loop's blocks, metered apart in the lock run.
@@ -117,7 +115,7 @@ With a 3.0 MHz clock the lock error fails the ±1.0% bound at tt (−1.19%) and 
 
 ¹ The sum of the two supplies the lock bench prints at that corner; the goal holds at tt and 3.3 V.
 
-With the tuning loop the `.ci/run` of revision 8ee8972, in a clean clone beside ../shared with an empty HOME, ended both configurations in SIGNOFF PASS with every locked row met and took 43 min 18 s of wall time on 8 cores: signoff's spec check took 1695 s (738 s before the loop) and the planted faults 875 s (361 s before). Every transistor bench of the filter carries the loop's blocks (off), which about doubles the time of each transient (a 15 µs hd3 transient at tt took 220 s with them and 108 s without, scratch decks). The loop's runs now end once the tuning current has settled, the tuning searches reuse a nearby power-up, the hd3 bench's 200 mV records take half as many points, and signoff runs with 12 workers so that the faulted lock bench runs its four corners at once (design notes, "Run time of the checks"). The `.ci/run` of revision 0b9e508, with all of these but the hd3 change, took 32 min 52 s: spec check 1531 s, planted faults 419 s. The `.ci/run` of revision e29894d, with the hd3 change as well, ended both configurations in SIGNOFF PASS and took 33 min 11 s (spec check 1564 s, planted faults 403 s): bench times vary by up to half between runs on this machine. The `.ci/run` of revision 9ae9d78, in a clean clone beside ../shared with an empty HOME, passed and took 30 min 27 s (spec check 1389 s, planted faults 413 s), still above 30 minutes: the drawn core's configuration ended in SIGNOFF PASS and the filter's in SIGNOFF OPEN, since its one failed row, `lock_error_3m0`, is on the pending list. The ac decks keep their 1 TΩ shunt for the nodes inside the replica's cells, which no switch reaches.
+The `.ci/run` of revision 9ae9d78, in a clean clone beside ../shared with an empty HOME, passed and took 30 min 27 s of wall time on 8 cores (spec check 1389 s, planted faults 413 s), above the 30 minutes aimed at. The drawn core's configuration ended in SIGNOFF PASS and the filter's in SIGNOFF OPEN, since its one failed row, `lock_error_3m0`, is on the pending list. Every transistor bench of the filter carries the loop's blocks (off), which about doubles the time of each transient, and the design notes ("Run time of the checks") give the earlier runs and what cut their time. The ac decks keep their 1 TΩ shunt for the nodes inside the replica's cells, which no switch reaches.
 
 The reference manual for an integrator is `doc/datasheet.md`: pins, operating conditions, tuning currents, the tuning loop, the characteristics over the corners, the response, noise, linearity and blocking plots, and the model's parameters. `make datasheet` generates it from `doc/datasheet.in`, the records in `doc/records/` and the values and power-up record of a finished sign-off run, here the `.ci/run` of revision 9ae9d78.
 
@@ -148,7 +146,7 @@ make mismatch   # gain at centre over 16 mismatch samples at ff_cold, transistor
 make datasheet  # doc/datasheet.md and its plots from the records and a sign-off run's values
 ```
 
-`make` in a fresh clone of revision fc9805b with an empty HOME ran the six filter benches one after another at tt (the ac bench with its 16 mismatch samples), met every row that binds (the dynamic-range stretch rows and the compression points at tt stay as listed in `signoff/pending`), and printed their tables in 26 min 10 s of wall time on 8 cores; the loop's benches are not among them.
+`make` in a fresh clone of revision 27a0088 with an empty HOME ran the six filter benches one after another at tt (the ac bench with its 16 mismatch samples), met every row that binds (the dynamic-range stretch rows and the compression points at tt stay as listed in `signoff/pending`), and printed their tables in 26 min 11 s of wall time on 8 cores; the loop's benches are not among them.
 
 The record targets and `make crossings` run outside CI, two runs at a time (`JOBS=4` runs four), and the record targets write text tables with their command and date into `doc/records/`. `make datasheet` draws the plots with gnuplot, which it installs from Debian's `gnuplot-nox` when it is missing. `make gm_block` runs the design bench of one transconductor at the typical corner. Its figures, and those of `make headroom`, are in `doc/design_notes.md`.
 

@@ -236,6 +236,8 @@ That `.ci/run` passed the spec check (47 of 47 items, 2300 s) with the loop's of
 
 ## Run time of the checks
 
+Before the loop, the `.ci/run` of revision f8a0886 took 18 min 48 s of wall time on 8 cores from a clean clone with an empty HOME (spec check of the filter 738 s, planted faults 361 s); that clone had no ../shared beside it, so signoff compared no locked files. The `.ci/run` of revision 0058ec1 (documents only since f8a0886), in a clean clone beside ../shared with an empty HOME, found both limits files equal to the locked ones, ended both configurations in SIGNOFF PASS and took 21 min 18 s. With the tuning loop the `.ci/run` of revision 8ee8972 (same conditions) ended both configurations in SIGNOFF PASS and took 43 min 18 s: spec check 1695 s, planted faults 875 s. Every transistor bench of the filter carries the loop's blocks (off), and a 15 µs hd3 transient at tt took 220 s with them and 108 s without (scratch decks).
+
 With the loop in the IP the `.ci/run` took 43 to 46 minutes, and the loop's transients cost about 3.4 s a microsecond at tt whatever their step bound: at 4 ns and 8 ns a 40 µs lock run kept 35482 and 33016 of the 42662 time points it needs at 2 ns (clock edges, limiter and commutator switching), in 126 and 128 s against 147 s, and moved the settled tuning current by 0.25 and 1.3%; reltol 1e-3 on the default solver saved 20% (scratch copies of the lock bench's 4.0 MHz deck at tt; on KLU that reltol stopped with "timestep too small" at the end of the supply ramp). So the runs were shortened instead:
 
 - Every loop run ends once settled. From two windows after its start ngspice compares the tuning current's means over the last two 8 µs windows every microsecond (`stop when` and `resume` in the control block, `lock::until`) and ends the run when they differ by less than 0.05%, half the 0.1% that `lock::settled` then allows on the same windows. The power-up ended at 73 µs at tt instead of 140 µs, lock time 54.98 µs against 55.48 µs; the step run at 58 µs instead of 72 µs, overshoot 0.40% against 0.32%; the lock runs at 40 µs (4.0 MHz) and 37 µs (3.0 MHz) at ss_hot, lock error −0.0676% and −0.847% against −0.0676% and −0.849% (`signoff sim build/dev/ashtune.toml` of each bench, schematic loop). The tuning current is taken onto a 10 ns grid as before (`meas::uniform`), since ngspice's own points hold sub-nanosecond spikes of about 1% at the clock edges that made the step's overshoot 29.5% and the ripple 2.3% on the raw points. A lock run that has not settled goes on up to 120 µs in the same run instead of starting again from its integrator; with the commutator's phases swapped and a first threshold of 0.08% it ended at 60 to 85 µs at the four corners with the same figures as before (+39.0, −59.7, +12.2 and +72.9%, scratch copy of the fault), and with 0.05% the CI run of 0b9e508 failed `lock_error_4m0` with −59.7 to +73.0%.
@@ -246,3 +248,5 @@ With the loop in the IP the `.ci/run` took 43 to 46 minutes, and the loop's tran
 The `.ci/run` of revision 0b9e508 (the first three and `-j 12`; clean clone beside ../shared, empty HOME) ended both configurations in SIGNOFF PASS and took 32 min 52 s: spec check 1531 s, planted faults 419 s. The hd3 bench took 1162 to 1251 s a corner of it, 29% of the spec check's run-folder time, the blocker bench 559 to 627 s and the acquire bench 354 to 755 s.
 
 The `.ci/run` of revision e29894d (with the hd3 change as well, same conditions) also ended both configurations in SIGNOFF PASS and took 33 min 11 s: spec check 1564 s, planted faults 403 s. The spec check's share did not fall with the hd3 change, so the bench times of this machine still vary by more than the change saves; the 30 minutes are not yet reached.
+
+The `.ci/run` of revision 9ae9d78 (the lock benches reading the filter with itune open, same conditions) took 30 min 27 s: spec check 1389 s, planted faults 413 s. The core's configuration ended in SIGNOFF PASS and the filter's in SIGNOFF OPEN, with `lock_error_3m0` pending.
